@@ -1,20 +1,8 @@
 #!/usr/bin/env tclsh
 # Playback bench
 
-lappend auto_path [file join [pwd] lib]
-package require wobbl
-
-proc bench_fail {message} {
-    puts stderr "playback bench: $message"
-    exit 1
-}
-
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        bench_fail "$name is not set; signoff runs this bench"
-    }
-    return $::env($name)
-}
+set bench_name playback
+source [file join [file dirname [info script]] common.tcl]
 
 # read a DC dump by millivolt: the current into the pad and through each I/O rail source
 proc curves {result} {
@@ -40,20 +28,8 @@ proc curves {result} {
     return $points
 }
 
-if {[llength $argv] != 1} {
-    bench_fail "usage: tclsh bench/playback.tcl CELL"
-}
-set cell [lindex $argv 0]
+bench_setup $argv
 set window 10e-9
-set column [setting SIGNOFF_CORNER]
-if {$column ni {typ min max}} {
-    bench_fail "corner $column is not an IBIS column (typ, min, max)"
-}
-set header [setting SIGNOFF_HEADER]
-set netlist [setting SIGNOFF_NETLIST]
-set folder [setting SIGNOFF_DIR]
-set vddio [setting SIGNOFF_VDDIO]
-set vcc [expr {round($vddio * 1000)}]
 set path [file join build ibis [string tolower $cell].ibs]
 if {![file exists $path]} {
     bench_fail "$path has not been built"
@@ -61,17 +37,7 @@ if {![file exists $path]} {
 
 if {[catch {
     set models [wobbl::ibis::parse $path]
-    set pins [dict get [wobbl::kit::read_spice $netlist] $cell]
-    set three_state [expr {"c2p_en" in $pins}]
     set states [expr {$three_state ? {low high off} : {low high}}]
-    set dut "xdut"
-    foreach pin $pins {
-        append dut " $pin"
-    }
-    append dut " $cell"
-    # the characterisation's own inputs, at the supply parameter of signoff's header
-    set pad [dict create cell $cell three_state $three_state]
-    set supply {vdd {vdd}}
     set sweep {START -3.6 STOP 7.2 STEP 0.005}
     set jobs {}
     set keys {}
@@ -114,9 +80,10 @@ if {[catch {
         set inputs [wobbl::vt::edge_inputs $pad $supply $sense]
         lappend jobs [dict create label $label kind tran dumps edge.dat deck [wobbl::deck::fill bench_edge {} \
             [dict create TITLE $label HEADER $header NETLIST_FILE $netlist INPUTS $inputs \
-                LOAD "rload pad $rail $r_load" DUT $dut STEP $wobbl::vt::step STOP $window]]]
+                LOAD "rload pad $rail $r_load" DUT $dut STEP $wobbl::vt::step STOP $window VECTORS v(pad)]]]
         lappend keys [list ramp $sense]
     }
+
     set results [wobbl::runner::run $jobs [file join $folder runs]]
     set curves [dict create]
     set ramps [dict create]
@@ -168,6 +135,7 @@ if {[catch {
             set ramp_worst [expr {max($ramp_worst, $dt_error, $dv_error)}]
         }
     }
+
 } message]} {
     bench_fail $message
 }

@@ -35,9 +35,15 @@ First review of the plan
      - The two-fixture switching-coefficient solve misses the edge limit on
        unseen loads.
      - high
-     - Not built yet: V-t waveforms and the least-squares solve come with the
-       edge proof.
-     - ``signoff/pending`` ``vt:waveforms``.
+     - Three resistive fixtures and a least-squares solve. Both solves were
+       measured on the unseen loads at every corner (``doc/method.rst``): the
+       least-squares solve is kept, worst 10.6% against 21.4%. Neither meets
+       the edge limit, so the V-t tables are left out of the written files and
+       listed with their measured error.
+     - ``edges-coefficients-exact``, ``edges-coefficients-inconsistent``,
+       ``edges-fixture-rails``, ``edges-fixture-reproduce`` and
+       ``proof-edge-limit`` (listed misses); signoff run (edge bench: stretch
+       rows and notes); ``signoff/pending`` ``ibis:CELL/waveforms``.
    * - 3
      - A run cache keyed on deck text alone answers a changed netlist copy from
        old runs.
@@ -81,21 +87,27 @@ First review of the plan
      - Reduction bounds on the wrong reference.
      - medium
      - 0.5% of the state's peak inside the rails, with a 2 mA floor, on the
-       summed curve; 0.1% of the swing for waveforms when they are built.
+       summed curve; 0.1% of each column's swing for waveforms, on one time
+       column, at most 100 rows.
      - ``iv-reduce-kink-over``, ``iv-reduce-kink-under``,
-       ``iv-reduce-rows-100``, ``iv-reduce-rows-101``, ``ibis-size``,
-       ``ibis-flow-files``.
+       ``iv-reduce-rows-100``, ``iv-reduce-rows-101``, ``vt-reduce-bound``,
+       ``vt-reduce-column``, ``vt-reduce-rows``, ``vt-flow-waveforms``,
+       ``ibis-size``, ``ibis-flow-files``.
    * - 9
      - The 43 ohm series load cannot be an IBIS fixture.
      - medium
-     - Not built yet: it is recorded and used as a proof load with the V-t
-       waveforms. The peer parse comes with pyibis-ami.
-     - ``signoff/pending`` ``vt:sstl_load``, ``peer:pyibis_ami``.
+     - The load is recorded at every corner and reported in
+       ``build/report/vt/CELL.txt``, and the bench uses it as an unseen load
+       (``series_line_10pf``). It is never written as a fixture. The peer parse
+       comes with pyibis-ami.
+     - ``vt-flow-waveforms``, ``proof-loads``; signoff run (edge bench);
+       ``signoff/pending`` ``peer:pyibis_ami``.
    * - 10
      - CI time on two cores.
      - medium
      - Per-step budgets printed by ``.ci/run``; every transient template sets
-       its output step, and a step finer than 5 ps is refused.
+       its output step, and a step finer than 5 ps is refused. Fixture edges run
+       10 ns and only the loads with a line or a capacitor run 40 ns.
      - ``.ci/run`` step times; ``deck-step-limit``, ``deck-step-past``.
    * - 11
      - Method C stops short of the solved bounce.
@@ -153,9 +165,9 @@ ends with its resolution.
    * - 4
      - The edge delay limit is loosened by the ideal line's 0.5 ns.
      - medium
-     - Not built yet: the rule is written in ``doc/plan_changes.rst`` for the
-       edge figures.
-     - ``signoff/pending`` ``vt:delay_divisor``.
+     - Fixed: the line's 0.5 ns is taken off t50_netlist before dividing, with
+       the 40 ps floor.
+     - ``proof-delay-error-hand``, ``proof-floor``; signoff run.
 
 Review of the changes to the plan
 ---------------------------------
@@ -197,9 +209,10 @@ A fresh reviewer, given the specification, the plan and
        crossing rather than by a value.
      - medium
      - ``ramp_error_pct`` holds the file's ``[Ramp]`` against fresh netlist
-       edges, with the planted fault ``ramp_swapped``. The V-t swap fault
-       comes with the edge proof and must print a value.
-     - signoff run (``spec:ramp_error_*``, fault ``ramp_swapped``);
+       edges, with the planted fault ``ramp_swapped``. The V-t swap waits for V-t
+       tables that meet the edge limit and can be written; the proof takes each
+       level in the sense of the edge, so a swap gives no crossing at all.
+     - signoff run (fault ``ramp_swapped``); ``proof-crossing-sense``;
        ``signoff/pending`` ``fault:vt_swap_out30``.
    * - R5
      - C_comp placement differs from the netlist's return paths (29% IOVSS,
@@ -228,9 +241,11 @@ A fresh reviewer, given the specification, the plan and
    * - R9
      - The 50 ohm fixtures swing less than half the supply on the 16 mA cells.
      - low
-     - Not built yet: the fixture resistance per cell is chosen with the V-t
-       waveforms.
-     - ``signoff/pending`` ``vt:waveforms``.
+     - None needed: the fixtures stay at 50 ohm, because the three fixtures
+       together cover the pad range and accuracy is judged on unseen loads.
+       Their swings are reported per corner.
+     - ``vt-flow-waveforms``; ``build/report/vt/CELL.txt``; signoff run
+       (edge bench).
    * - R10
      - A miss in one model of an output-only file would drop the whole cell.
      - low
@@ -291,10 +306,11 @@ A second fresh reviewer, given the specification, the plan and the updated
      - ``ramp_error_pct`` repeats the characterisation edges, so it checks the
        file, not the model on unseen loads.
      - medium
-     - Stated as a round-trip check; the V-t playback stays pending. A second
-       calculation checks the settled swing against the load line of the
-       file's own tables.
-     - ``vt-ramp-load-line``; ``signoff/pending`` ``vt:waveforms``.
+     - Stated as a round-trip check. A second calculation checks the settled
+       swing against the load line of the file's own tables. The edge proof on
+       unseen loads is built for the V-t tables, which miss and are left out;
+       a playback of ``[Ramp]`` on unseen loads is not built.
+     - ``vt-ramp-load-line``; ``signoff/pending`` ``vt:ramp_playback``.
    * - S7
      - ``ramp_swapped`` is caught through dt only; dV of the two edges differs
        by 0.5% to 2.1%.
@@ -313,8 +329,9 @@ A second fresh reviewer, given the specification, the plan and the updated
      - The 30 mA cell into 50 ohm swings 42% of the supply at typ and 28% at
        min, not half.
      - low
-     - Not built yet: the fixtures are chosen per cell with the V-t waveforms.
-     - ``signoff/pending`` ``vt:waveforms``.
+     - None needed: the same reason as R9. The 30 mA cell swings 0 V to
+       0.85 V into 50 ohm to IOVSS at min, and 0.86 V to 2.11 V to Vcc/2.
+     - ``vt-flow-waveforms``; ``build/report/vt/CELL.txt``.
    * - S10
      - The C_comp split cannot be tested by the benches; an Input model has no
        driver references.
@@ -322,3 +339,129 @@ A second fresh reviewer, given the specification, the plan and the updated
      - Open and listed; Input models will return C_comp half to each clamp
        reference.
      - ``signoff/pending`` ``ccomp:rail_split``.
+
+Review of the V-t changes
+-------------------------
+
+A fresh reviewer, given the specification, the plan and the V-t sections of
+``doc/plan_changes.rst`` only, built a stand-in playback of its own from short
+ngspice runs and worked these cases (V1 to V4). The review ran while the V-t
+part was being built, not before it. A second fresh reviewer then took the
+changed sections, which at that time held the terminated loads to a wider
+bound of 10%, and worked W1 to W7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - The least-squares solve misses 5% on the 20% to 80% time into 100 ohm
+       to 1.2 V (8.3% on sg13g2_IOPadInOut30mA at typ in the reviewer's
+       stand-in); unreduced tables change it by under 0.1 point.
+     - high
+     - Confirmed on wobbl's own playback at every corner (5.8% to 8.9% on that
+       load). Weighting the fit did not remove it. The V-t tables are left out
+       of the written files and listed with their measured error.
+     - ``edges-fixture-rails``, ``edges-fixture-reproduce``,
+       ``proof-edge-limit`` (listed misses); ``signoff/pending``
+       ``ibis:CELL/waveforms``.
+   * - V2
+     - With resistances ten times larger for the 4 mA cell, its line loads
+       settle only after up to 143 ns, past the 40 ns window.
+     - high
+     - Open until the 4 mA cell is built: the window or the load capacitance
+       of that cell must follow its time constant. The settle check fails the
+       bench rather than passing it.
+     - ``proof-settled``; ``signoff/pending``
+       ``ibis:sg13g2_IOPadOut4mA/present``.
+   * - V3
+     - Adding rows at the worst point alone would need 101 to 109 rows on the
+       4 mA cell's 500 ohm fixtures.
+     - medium
+     - The reduction adds the worst sample of each run past the bound and then
+       prunes every row whose neighbours alone hold the bound, as the I-V
+       reduction does. The 4 mA cell is not built yet.
+     - ``vt-reduce-bound``, ``vt-reduce-rows``; ``signoff/pending``
+       ``ibis:sg13g2_IOPadOut4mA/present``.
+   * - V4
+     - A 50% level on a reflection plateau (sg13g2_IOPadTriOut16mA at max,
+       falling into 43 ohm, line and 10 pF) moves t50 by 208 ps for 2% of
+       level.
+     - low
+     - The bench prints, for each load and edge, how far the netlist's t50
+       moves for 1% of level, so that a plateau is read as such.
+     - ``proof-level-shift``; signoff run (edge bench).
+   * - W1
+     - The terminated class was drawn around the misses. A plain 10 pF to
+       IOVSS swings from rail to rail and misses 5% in 20% to 80% time (7.6% at
+       typ in the reviewer's stand-in), yet falls in neither class.
+     - high
+     - Confirmed (8.6% on wobbl's playback). The classes and the wider bound
+       are withdrawn; the load is added to the bench.
+     - ``proof-loads``; signoff run (edge bench, ``shunt_10pf``).
+   * - W2
+     - The measured reason exceeds the bound: a 0.5 ns line ended in 50 ohm to
+       Vcc/2 misses 10% (10.2% at min).
+     - high
+     - Confirmed (10.6% at max on sg13g2_IOPadTriOut16mA). The V-t tables are
+       left out and listed with their measured error; the load is added to the
+       bench.
+     - ``proof-edge-limit`` (listed miss); signoff run (edge bench,
+       ``line_end_half``); ``signoff/pending`` ``ibis:CELL/waveforms``.
+   * - W3
+     - The delay was widened on a reason stated only for the 20% to 80% time.
+     - medium
+     - Withdrawn with the wider bound.
+     - ``doc/method.rst``, the edge proof of the V-t tables.
+   * - W4
+     - With first crossings in either sense, a swapped edge gives a finite
+       delay error of 9% that a 10% bound passes.
+     - medium
+     - Each level is taken in the sense of the edge; an inverted playback has
+       no crossing and the bench fails with the level it never crossed.
+     - ``vt-crossing-direction``, ``proof-crossing-sense``.
+   * - W5
+     - The edge spacing rule refuses any clock above 51 MHz, although Ku and
+       Kd settle within 1% by 2.7 ns to 5.4 ns.
+     - medium
+     - Open: the bench and the study use one edge per run. Cutting a table at
+       the next edge once the coefficients have settled is not built.
+     - ``edges-placement``; ``signoff/pending`` ``playback:edge_spacing``.
+   * - W6
+     - On the 4 mA cell, a 330 ohm or 430 ohm series resistor into the 50 ohm
+       line makes a staircase on which a 1% level move hides a 558 ps jump.
+     - medium
+     - Open until the 4 mA cell is built: the scaling of the line loads for
+       that cell must be settled then.
+     - ``signoff/pending`` ``ibis:sg13g2_IOPadOut4mA/present``.
+   * - W7
+     - Both files carry L_pkg 5.3 nH; the plan's model is die-level.
+     - low
+     - Open: the same as finding 14 below.
+     - ``signoff/pending`` ``ibis:package_die_level``.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 14
+     - The files carry L_pkg = 5.3 nH on every pin, the supply inductance LVDD
+       of the SSTL noise reference. A user who adds the shuttle's package counts
+       it twice, and with zero R_pkg the lead and C_comp ring near 4.6 GHz.
+     - medium
+     - Open: the die-level ``[Package]`` with zeros, and the 5.3 nH on the
+       ring's supply pins, come with the ring study.
+     - ``signoff/pending`` ``ibis:package_die_level``.

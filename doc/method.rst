@@ -7,8 +7,10 @@ same netlist. This page describes each measurement and gives the figures of the
 first two cells, sg13g2_IOPadInOut30mA and sg13g2_IOPadTriOut16mA.
 
 The figures below come from the default flow (``make flow``) and from
-``signoff run signoff/wobbl.toml``, both run on 2026-12-20 with ngspice-45 on
-commit b5ca30a of this repository.
+``signoff run signoff/wobbl.toml``, both run on 2026-12-20 with ngspice-45. The
+I-V, C_comp and receiver figures were first made on commit b5ca30a and are
+unchanged since. The V-t figures and the edge proof were made on the tree of the
+commit that adds them to this page.
 
 Corners
 -------
@@ -154,19 +156,270 @@ corner's value in the min column and the min corner's value in the max column.
 Ramp
 ----
 
-``[Ramp]`` is taken at the die pad from a 50 ps edge on ``c2p``: rising into
-50 ohm to IOVSS and falling into 50 ohm to IOVDD. dV is 60% of the settled
+``[Ramp]`` is taken at the die pad from two of the fixture edges below: rising
+into 50 ohm to IOVSS and falling into 50 ohm to IOVDD. dV is 60% of the settled
 swing and dt the 20% to 80% time. At typ, sg13g2_IOPadInOut30mA rises 0.829 V
 in 805 ps and falls 0.845 V in 950 ps; sg13g2_IOPadTriOut16mA rises 0.466 V in
 448 ps and falls 0.469 V in 489 ps.
+
+V-t waveforms
+-------------
+
+Each edge starts from a 50 ps ramp on ``c2p`` at 0.2 ns, with ``c2p_en`` high,
+and runs for 10 ns in 10 ps steps. The pad drives 50 ohm to IOVSS, to IOVDD and
+to Vcc/2. Every edge must settle within 1 mV of its final value in the last
+tenth of the window, or the run fails. The written table starts at the start of
+the ``c2p`` ramp and holds the three columns on one time column. Rows are kept
+until the linear interpolation of every column is within 0.1% of that column's
+swing at every simulated sample. The flow of the figures below wrote these row
+counts (rising into IOVSS, IOVDD and Vcc/2, then falling):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rising
+     - Falling
+     - File size
+   * - sg13g2_IOPadInOut30mA
+     - 68, 70, 70
+     - 75, 61, 69
+     - 36,520 bytes
+   * - sg13g2_IOPadTriOut16mA
+     - 73, 83, 78
+     - 81, 73, 77
+     - 36,590 bytes
+
+The settled swings into the fixtures at typ are 0 V to 1.38 V, 1.89 V to 3.30 V
+and 0.70 V to 2.53 V on the 30 mA cell, and 0 V to 0.78 V, 2.52 V to 3.30 V and
+1.02 V to 2.23 V on the 16 mA cell. ``build/report/vt/CELL.txt`` lists them at
+every corner.
+
+The edges into the load of the SSTL noise reference (Spiceguy.net, "Signal
+Integrity: SSTL Buffer Noise Simulations", section 2: 43 ohm series, a 0.5 ns
+line of 50 ohm and 10 pF) are recorded with an 80 ns window and reported in
+the same file. These decks run at a relative tolerance of 1e-4, because at the
+default of 1e-3 ngspice stops with "Timestep too small" at the very end of
+windows of 60 ns and more (seen on falling edges of the netlist with the doubled
+pulldown length). At typ the tighter tolerance moves the delay by 0.1 ps. They are never written into the IBIS file, because an IBIS fixture
+has no series resistor. At the far end, from the 50% point of ``c2p``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Column
+     - Rising delay
+     - Rising 20% to 80%
+     - Falling delay
+     - Falling 20% to 80%
+   * - sg13g2_IOPadInOut30mA
+     - typ
+     - 3157 ps
+     - 2217 ps
+     - 2919 ps
+     - 2033 ps
+   * - sg13g2_IOPadInOut30mA
+     - min
+     - 4969 ps
+     - 3265 ps
+     - 4843 ps
+     - 3037 ps
+   * - sg13g2_IOPadInOut30mA
+     - max
+     - 2283 ps
+     - 1698 ps
+     - 2044 ps
+     - 1520 ps
+   * - sg13g2_IOPadTriOut16mA
+     - typ
+     - 3699 ps
+     - 3634 ps
+     - 3449 ps
+     - 3337 ps
+   * - sg13g2_IOPadTriOut16mA
+     - min
+     - 5908 ps
+     - 5473 ps
+     - 5766 ps
+     - 5158 ps
+   * - sg13g2_IOPadTriOut16mA
+     - max
+     - 2842 ps
+     - 2784 ps
+     - 2575 ps
+     - 2451 ps
+
+Switching coefficients
+----------------------
+
+The playback reads only the IBIS file. For each edge and column it solves
+Ku(t) and Kd(t) at the union of the row times of the edge's waveforms from the
+fixture equation of each waveform:
+
+   (V_fixture - V) / R_fixture = Ku Ipu(Vcc - V) + Kd Ipd(V) + Igc(V)
+   + Ipc(Vcc - V) + C_comp dV/dt
+
+The tables are read through the same interpolation as the I-V proof, and
+dV/dt is the central difference of the written waveform over 1 ps. The
+least-squares solve fits both coefficients to all three fixtures. The classic
+two-fixture solve uses only the fixtures at 0 V and at Vcc, and then meets both
+of them exactly.
+
+Both solves were run on the unseen loads of the edge proof at all three
+corners by the edge bench (``bench/edges.tcl``) outside signoff on 2026-12-20,
+with signoff's corner headers and the kit netlist, on the tree of the commit
+that adds this section. ``signoff run`` prints the least-squares figures in
+rows that gate nothing and the two-fixture ones as bench notes.
+Each figure is the worst over the six loads of the edge proof and both edges,
+in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Column
+     - Least squares, delay
+     - Least squares, 20% to 80%
+     - Two fixtures, delay
+     - Two fixtures, 20% to 80%
+   * - sg13g2_IOPadInOut30mA
+     - typ
+     - 4.80
+     - 9.63
+     - 6.36
+     - 17.34
+   * - sg13g2_IOPadInOut30mA
+     - min
+     - 2.78
+     - 10.24
+     - 4.09
+     - 20.44
+   * - sg13g2_IOPadInOut30mA
+     - max
+     - 7.23
+     - 8.93
+     - 7.24
+     - 16.53
+   * - sg13g2_IOPadTriOut16mA
+     - typ
+     - 2.14
+     - 10.27
+     - 2.91
+     - 21.40
+   * - sg13g2_IOPadTriOut16mA
+     - min
+     - 2.91
+     - 8.57
+     - 1.38
+     - 19.30
+   * - sg13g2_IOPadTriOut16mA
+     - max
+     - 3.77
+     - 10.58
+     - 4.62
+     - 20.42
+
+The two-fixture solve meets its own two fixtures exactly and is twice as far
+off on loads whose pad sits between the rails, as in the Vcc/2 fixture that it
+ignores. Its worst figure is 21.4% against 10.6% for the least-squares solve,
+so wobbl keeps the least-squares solve.
+
+The edge proof of the V-t tables
+--------------------------------
+
+The least-squares playback of the V-t tables misses the specification's edge
+limit of 5%. The delay meets it on every load but two (25 ohm with 20 pF and
+100 ohm to 1.2 V, both falling at max on the 30 mA cell). The 20% to 80% time
+misses it at every corner of both cells. The worst of each load over the three
+corners and both edges, in percent:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - sg13g2_IOPadInOut30mA delay
+     - sg13g2_IOPadInOut30mA 20% to 80%
+     - sg13g2_IOPadTriOut16mA delay
+     - sg13g2_IOPadTriOut16mA 20% to 80%
+   * - 100 ohm to 1.2 V
+     - 5.20
+     - 8.93
+     - 2.83
+     - 6.12
+   * - 33 ohm, 0.5 ns line, 5 pF
+     - 3.92
+     - 4.80
+     - 2.91
+     - 1.46
+   * - 25 ohm to IOVSS with 20 pF
+     - 7.23
+     - 8.58
+     - 3.77
+     - 2.54
+   * - 43 ohm, 0.5 ns line, 10 pF
+     - 3.30
+     - 2.12
+     - 1.23
+     - 1.37
+   * - 10 pF to IOVSS
+     - 1.51
+     - 8.58
+     - 1.57
+     - 2.31
+   * - 0.5 ns line ended in 50 ohm to Vcc/2
+     - 2.14
+     - 10.24
+     - 1.15
+     - 10.58
+
+The last two loads were added after a review of the plan changes found that
+they miss as well, and that no class of loads drawn around the misses would
+be a natural one. The 20% to 80% time of the line ended in 50 ohm to Vcc/2
+misses even twice the limit, the widest bound that the specification allows
+for a class of edges.
+
+Two measurements in the unit tests show that the miss is the form of the model
+and not the tables, the row reduction or the playback:
+
+* ``edges-fixture-rails``: the two-fixture playback of the written tables meets
+  its own two waveforms within 0.70 ps in t50 and in the 20% to 80% time. Where
+  the solve is exactly determined, the chain from reduced tables to ngspice adds
+  almost nothing.
+* ``edges-fixture-reproduce`` (a listed miss): the least-squares playback misses
+  its own written waveforms by up to 10.4% in the 20% to 80% time
+  (sg13g2_IOPadTriOut16mA at max, falling into 50 ohm to Vcc/2), while every t50
+  is within 2.1%. One pair of coefficients scales the tables of the fully driven
+  transistors, and a partly driven transistor has another I-V shape, so no pair
+  meets three pad voltages at once.
+
+Weighting the fixture equations does not remove the miss. Weighting each by the
+square of the node impedance (so that the fit is in volts) moved the worst
+figure of the first four loads from 8.93% to 8.57%, and weighting each by its
+own current moved it to 9.55% (runs of the bench outside signoff on 2026-12-20
+with a trial copy of the solve, not kept).
+
+The V-t tables are therefore left out of the written files. They are still
+measured, reduced and written into a candidate file under ``build/vt/``. At
+every signoff run the edge bench plays it back, and ``stretch`` rows print its
+worst delay and 20% to 80% errors against 5% without gating. The written
+files carry the I-V tables, C_comp and ``[Ramp]``, and each says in its
+``[Notes]`` that the V-t tables are left out. ``signoff/pending`` lists the miss
+of each cell under ``ibis:CELL/waveforms`` with its measured error, and the
+pending check fails when a written file without V-t tables is not listed so.
+The unit test ``proof-edge-limit`` holds the candidate tables to 5% on the two
+worst loads at typ and stands on the list of misses.
 
 Proof
 -----
 
 ``bench/playback.tcl`` runs at each corner under ``signoff run``. It sweeps the
 netlist and the playback of every ``[Model]`` in 5 mV steps in each state and
-compares the pad, IOVDD and IOVSS currents at off-grid points. It also simulates
-the two ``[Ramp]`` edges on signoff's netlist.
+compares the pad, IOVDD and IOVSS currents at off-grid points. It repeats the
+two ``[Ramp]`` edges on signoff's netlist. A second bench, ``bench/edges.tcl``,
+drives the netlist and the playback of the candidate V-t tables with the same
+``c2p`` edge into six loads that no fixture uses. Its figures stand in rows that
+gate nothing, because those tables are left out of the written files.
 
 .. list-table::
    :header-rows: 1

@@ -96,10 +96,9 @@ an I/O or Input model without both.
 Ramp
 ----
 
-Until the V-t waveforms are built, ``[Ramp]`` comes from the fixture edges of
-the cell (50 ohm for the 16 mA and 30 mA cells), written as ``R_load``. The
-rising edge drives R_load to IOVSS and the falling edge R_load to IOVDD, as
-IBIS defines it. The ramp is 60% of the settled swing over the 20% to 80% time
+``[Ramp]`` comes from two of the fixture edges of the cell (50 ohm for the
+16 mA and 30 mA cells), written as ``R_load``. The rising edge drives R_load to
+IOVSS and the falling edge R_load to IOVDD, as IBIS defines it. The ramp is 60% of the settled swing over the 20% to 80% time
 at the die pad.
 
 The bench repeats the same two edges on signoff's netlist and prints
@@ -108,17 +107,103 @@ the netlist's dt or 40 ps) and of dV (divided by the netlist's dV), with the
 specification's edge limit of 5%. This is a round-trip check of what the file
 carries: it catches swapped edges, wrong units, a wrong column and a changed
 netlist copy, but it repeats the characterisation load, so it proves nothing
-about edges into loads the file never saw. That proof is the V-t playback,
-which is still pending. A unit test checks the settled swing of each edge
+about edges into loads the file never saw. That proof is the edge proof
+below. A unit test checks the settled swing of each edge
 against the load line of the file's own tables, as a second calculation.
 
-Edge delay divisor
-------------------
+V-t waveforms and switching coefficients
+----------------------------------------
 
-When ``vt_delay_error_pct`` is built, the ideal 0.5 ns line of the two
-reflective unseen loads is subtracted from ``t50_netlist`` before dividing. The
-40 ps floor and the 5% limit stay. The line adds the same delay to both decks,
-and dividing by a t50 that holds it would let a 7% driver error pass as 4.7%.
+The plan gives the fixtures and the least-squares solve but leaves the time
+base, the windows and the placement of the coefficients open. The built design
+fills them as follows.
+
+* The fixtures stay at 50 ohm for the 16 mA and 30 mA cells (500 ohm for the
+  4 mA cell). The plan's reason, that every fixture then swings at least half
+  the supply, does not hold: sg13g2_IOPadTriOut16mA at typ swings 0 V to 0.78 V
+  into 50 ohm to IOVSS. The three fixtures together still cover the pad range
+  (0 V to 0.78 V, 1.02 V to 2.23 V and 2.52 V to 3.30 V on that cell), and a
+  larger resistance would leave a gap near the rails. Accuracy is judged on the
+  unseen loads, not on the swing.
+* Each fixture edge runs for a window of 10 ns per cell. The slowest fixture
+  edge of the first two cells (sg13g2_IOPadInOut30mA at min into 50 ohm to
+  IOVSS) settles within 1 mV after 6.8 ns.
+* A written waveform starts at the start of the 50 ps ramp on ``c2p``, which is
+  0.2 ns into the deck, so its table covers 0 ns to 9.8 ns. The playback places
+  each table at the start of its stimulus edge.
+* The three columns of a waveform share one time column. Rows are chosen until
+  the linear interpolation of every column is within 0.1% of that column's own
+  swing at every simulated sample, with the first and last samples always kept.
+  A waveform that needs more than 100 rows stops the run.
+* Ku(t) and Kd(t) are solved at the union of the row times of every waveform of
+  the edge. At each time the unknowns are fitted, by least squares, to the
+  fixture equations (V_fixture - V) / R_fixture = Ku Ipu(Vcc - V) + Kd Ipd(V)
+  + Igc(V) + Ipc(Vcc - V) + C_comp dV/dt. The tables and V are read from the
+  file through ``iv::interp``, dV/dt is the central difference of the written
+  waveform, and C_comp is the file's value of the same column. The two-fixture
+  solve uses the fixtures at 0 V and at Vcc only, and is computed beside the
+  least-squares solve for the comparison in ``doc/method.rst``.
+* The playback carries Ku(t) and Kd(t) as PWL voltage sources inside its
+  subcircuit, referenced to ``pdref``, so that ngspice takes their corners as
+  breakpoints. Each coefficient holds its first value before the first edge and
+  its last value between edges, and steps to the next table's first value within
+  the last picosecond before that table starts. Edges must alternate and each
+  must start after the previous edge's table has ended, or the playback stops
+  with a message.
+* The edges into 43 ohm series, 0.5 ns of 50 ohm line and 10 pF are recorded at
+  every corner with an 80 ns window, because that load settles within 1 mV only
+  after 28 ns on sg13g2_IOPadTriOut16mA at min, and later on a netlist with a
+  weaker pulldown. These decks run at a relative tolerance of 1e-4: at the
+  default of 1e-3, ngspice-45 stops with "Timestep too small" at the very end
+  of windows of 60 ns and more. Their delay and 20% to 80% transition at the far
+  end are reported in ``build/report/vt/CELL.txt`` and never written into the
+  file.
+* The internal step is never capped above ngspice's default, which is the
+  output step of 10 ps. A cap of 200 ps moved the 50% point of a fixture edge
+  from 2.0 ns to 0.33 ns, and one of 1 ns stopped a run with "Timestep too
+  small". Caps of 10 ps, 5 ps and 2 ps give the same edge.
+
+Edge proof
+----------
+
+* The bench runs six unseen loads with both edges on signoff's netlist and on
+  the playback of every ``[Model]``: the plan's four, and a plain 10 pF to
+  IOVSS and a 0.5 ns line ended in 50 ohm to Vcc/2, which a review of these
+  changes found to be as hard. The loads with a capacitor or a line run for
+  40 ns and the resistive one for 10 ns. The netlist's far-end waveform must
+  settle within 1 mV in the last tenth of its window, or the bench fails.
+* The levels are those of the netlist's far-end waveform: its value at the
+  start and at the end of the window. The 20%, 50% and 80% levels of that swing
+  are used for both decks, so that a wrong DC level in the playback shows as a
+  timing error. Each time is the first crossing of its level in the sense of
+  the edge, so that an inverted playback has no crossing and fails.
+* The delay is taken from the 50% point of the ``c2p`` ramp to the far-end 50%
+  crossing. The delay error is 100 abs(t50_playback - t50_netlist) divided by
+  the larger of t50_netlist less the ideal line's 0.5 ns and 40 ps. The line
+  adds the same delay to both decks, and dividing by a t50 that holds it would
+  let a 7% driver error pass as 4.7%. Loads without a line subtract nothing.
+* The transition error is 100 abs(dt_playback - dt_netlist) divided by the
+  larger of dt_netlist and 40 ps, with dt the 20% to 80% time at the far end.
+* The bench prints, for each netlist far end, how far its 50% crossing moves
+  when the level moves by 1% of the swing, so that a crossing on a reflection
+  plateau is read as such and not as a driver error.
+* The playback deck carries ``.options rshunt=1e12``, because a playback whose
+  only load is a capacitor has no DC path where a table is flat, and ngspice
+  finds its matrix singular.
+* The least-squares playback misses the edge limit on unseen loads at every
+  corner (``doc/method.rst``), and its 20% to 80% time misses even twice the
+  limit on the line ended in 50 ohm to Vcc/2. The V-t tables are therefore
+  left out of the written files, as the specification asks of a part whose
+  model misses. The flow writes them into a candidate file under ``build/vt/``.
+  A bench of its own (``bench/edges.tcl``) plays the candidate back at every
+  corner, and ``stretch`` rows print its figures against 5% without gating, so
+  that the planted faults, which simulate the I-V rows alone, never run it. Each
+  cell stands in ``signoff/pending`` under
+  ``ibis:CELL/waveforms`` with its measured error, and the pending check fails
+  when a written file without V-t tables is not listed so, or a listed one
+  carries them.
+* The written files keep ``[Ramp]``, which IBIS requires of an output. No
+  playback drives ``[Ramp]`` into the unseen loads yet (``vt:ramp_playback``).
 
 Planted faults
 --------------

@@ -7,10 +7,12 @@ define_corner max -column max -mos mos_ff -dio dio_ff -res res_bcs -vdd 1.32 -io
 define_pad sg13g2_IOPadInOut30mA -kind bidirectional -model inout30ma
 define_pad sg13g2_IOPadTriOut16mA -kind three-state -model triout16ma
 
+# The V-t tables stay out of the written files while their playback misses the
+# edge limit on unseen loads; the bench proves them from the candidates in build/vt.
 foreach cell {sg13g2_IOPadInOut30mA sg13g2_IOPadTriOut16mA} {
     sweep_iv $cell
     measure_ccomp $cell
     measure_vt $cell
-    write_ibis $cell
+    write_ibis $cell -waveforms no
     playback $cell
 }

@@ -17,6 +17,6 @@ viovdd iovdd 0 {vddio}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata edge.dat v(pad)
+wrdata edge.dat @VECTORS@
 .endc
 .end

@@ -16,6 +16,40 @@ proc ::deck_test::pad_templates {} {
     return $names
 }
 
+# find the templates that place no pad
+proc ::deck_test::behavioural_templates {} {
+    set names {}
+    foreach path [lsort [glob -directory [file join $::wobbl::root templates] *.sp]] {
+        if {![string match *@DUT@* [wobbl::read_text $path]]} {
+            lappend names [file rootname [file tail $path]]
+        }
+    }
+    return $names
+}
+
+# check that a deck loads no kit file and runs on one thread
+proc ::deck_test::behavioural_problems {text} {
+    set lines [lmap line [split $text \n] {string trim $line}]
+    set problems {}
+    foreach token {@HEADER@ @NETLIST@ @NETLIST_FILE@ @MODELS@ @HAZARDS@} {
+        if {[string match *$token* $text]} {
+            lappend problems "loads the kit through $token"
+        }
+    }
+    foreach line $lines {
+        if {[regexp -nocase {^\.(include|inc|lib)\s} $line]} {
+            lappend problems "loads a file: $line"
+        }
+    }
+    set control [lsearch -exact $lines .control]
+    set end [lsearch -exact $lines .endc]
+    set threads [lsearch -exact $lines {set num_threads=1}]
+    if {$control < 0 || $end < $control || $threads < $control || $threads > $end} {
+        lappend problems "no 'set num_threads=1' in its .control block"
+    }
+    return $problems
+}
+
 # find the templates the package fills
 proc ::deck_test::filled_by_code {} {
     set names {}
@@ -82,12 +116,26 @@ test deck-hazard-source {deck.tcl gives the hazard lines} -body {
     list [split [wobbl::deck::hazard_netlist] \n] [split [wobbl::deck::hazard_control] \n]
 } -result [list $::deck_test::netlist_lines $::deck_test::control_lines]
 
-test deck-templates-known {every template the package fills places the pad} -body {
+test deck-templates-known {every template the package fills places the pad or is a behavioural playback or bench deck on one thread} -body {
     set pads [deck_test::pad_templates]
     set filled [deck_test::filled_by_code]
     puts "  pad templates: $pads; filled by the package: $filled"
-    list [expr {[llength $filled] >= 4}] [lmap name $filled {expr {$name in $pads}}]
-} -result {1 {1 1 1 1}}
+    set problems {}
+    foreach name $filled {
+        if {$name ni $pads && ![regexp {^(playback|bench)_} $name]} {
+            lappend problems "$name places no pad and is not a playback or bench deck"
+        }
+    }
+    foreach name [deck_test::behavioural_templates] {
+        foreach problem [deck_test::behavioural_problems [wobbl::deck::template $name]] {
+            lappend problems "$name: $problem"
+        }
+    }
+    # plant both faults in a copy of a behavioural template
+    set planted [string map [list "set num_threads=1\n" "" "@SUBCKT@\n" "@SUBCKT@\n.include @HEADER@\n"] \
+        [wobbl::deck::template playback_edge]]
+    list $filled [lmap name $filled {expr {$name in $pads}}] $problems [deck_test::behavioural_problems $planted]
+} -result {{bench_edge ccomp_ac ccomp_ramp edge edge_far iv playback_edge} {1 1 1 1 1 1 0} {} {{loads the kit through @HEADER@} {loads a file: .include @HEADER@} {no 'set num_threads=1' in its .control block}}}
 
 test deck-templates-hazards {every pad template carries the hazard lines in their places} -body {
     set problems {}
@@ -173,3 +221,18 @@ test deck-missing-title {a deck without its title line is refused} -body {
 test deck-missing-template {a template that does not exist is refused} -body {
     testing::error_of {wobbl::deck::fill no_such_template {} {}}
 } -match glob -result {wobbl: cannot read *no_such_template.sp}
+
+test deck-long-window {the 80 ns SSTL deck runs at reltol 1e-4 and no deck sets a largest step} -body {
+    set found {}
+    foreach path [lsort [glob -directory [file join $::wobbl::root templates] *.sp]] {
+        set text [wobbl::read_text $path]
+        set name [file rootname [file tail $path]]
+        if {[regexp -line {^\.options .*reltol=(\S+)} $text -> reltol]} {
+            lappend found $name $reltol
+        }
+        if {[regexp -line {^\.tran[ \t]+\S+[ \t]+\S+[ \t]+\S} $text]} {
+            lappend found $name "sets more than a step and a stop"
+        }
+    }
+    list $found $::wobbl::vt::sstl_window
+} -result {{edge_far 1e-4} 80e-9}

@@ -46,7 +46,7 @@ proc ::testing::flow_outputs {} {
         wobbl::sweep_iv $cell
         wobbl::measure_ccomp $cell
         wobbl::measure_vt $cell
-        wobbl::write_ibis $cell
+        wobbl::write_ibis $cell -waveforms no
     }
     set made 1
 }

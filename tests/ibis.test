@@ -13,6 +13,29 @@ namespace eval ::ibistest {
         rise {dv 0.2786 dt 0.652e-9} fall {dv 0.2794 dt 0.6734e-9}}
     variable strong {scale 1.37 offset -3e-6 ccomp 0.16123e-12
         rise {dv 0.7147 dt 0.3501e-9} fall {dv 0.7034 dt 0.3816e-9}}
+    # typ waveforms into 50 ohm to Vcc/2; the weak and strong columns are stretched in time
+    # by the time column of each sense and shifted in voltage
+    variable waves {
+        rise {{0 0.4e-9 0.9e-9 1.6e-9 9.8e-9} {0.70111 0.70250 1.61933 2.41077 2.53303}}
+        fall {{0 0.35e-9 0.8e-9 1.5e-9 9.8e-9} {2.53303 2.53001 1.70482 0.81376 0.69812}}
+    }
+}
+
+# the waveforms of a model; each column follows its supply
+proc ::ibistest::waveforms {voltage} {
+    variable waves
+    set waveforms {}
+    dict for {sense spec} $waves {
+        lassign $spec axis values
+        set waveform [dict create sense $sense r_fixture 50 axis $axis]
+        foreach column {typ min max} {
+            set vcc [dict get $voltage $column]
+            dict set waveform v_fixture $column [expr {$vcc / 2.0}]
+            dict set waveform $column [lmap value $values {expr {$value * $vcc / 3.3 + 0.00123 * ($vcc - 3.3)}}]
+        }
+        lappend waveforms $waveform
+    }
+    return $waveforms
 }
 
 # a model whose min and max columns differ from typ and from each other; order names the min column
@@ -30,7 +53,7 @@ proc ::ibistest::model {order {type I/O}} {
         set voltage {typ 3.3 min 3.6 max 3.0}
     }
     set model [dict create name inout30ma type $type r_load 50 vinl 0.56 vinh 0.62 \
-        temperature $temperature voltage $voltage \
+        temperature $temperature voltage $voltage waveforms [waveforms $voltage] \
         ccomp [dict create typ 0.15404e-12] \
         ramp [dict create typ {rise {dv 0.4659 dt 0.4475e-9} fall {dv 0.4690 dt 0.4888e-9}}]]
     dict for {name spec} $base {
@@ -93,6 +116,29 @@ proc ::ibistest::compare {model parsed} {
                 [dict get $edge dt] 0.6e-13]
         }
     }
+    set written [dict get $model waveforms]
+    set read [dict get $parsed waveforms]
+    if {[llength $read] != [llength $written]} {
+        lappend problems "[llength $read] waveforms read, [llength $written] written"
+        set written {}
+    }
+    foreach given $written got $read {
+        set sense [dict get $given sense]
+        if {[dict get $got sense] ne $sense} {
+            lappend problems "a $sense waveform reads as [dict get $got sense]"
+        }
+        lappend problems {*}[check "$sense R_fixture" [dict get $got r_fixture] [dict get $given r_fixture] 1e-9]
+        foreach column {typ min max} {
+            lappend problems {*}[check "$sense V_fixture $column" [dict get $got v_fixture $column] \
+                [dict get $given v_fixture $column] 0.6e-4]
+            foreach value [dict get $got $column] want [dict get $given $column] {
+                lappend problems {*}[check "$sense $column waveform" $value $want 0.6e-5]
+            }
+        }
+        foreach time [dict get $got axis] want [dict get $given axis] {
+            lappend problems {*}[check "$sense time" $time $want 0.6e-13]
+        }
+    }
     foreach name {vinl vinh} {
         if {[dict exists $model $name]} {
             lappend problems {*}[check $name [dict get $parsed $name] [dict get $model $name] 0.6e-3]
@@ -151,6 +197,19 @@ proc ::ibistest::write_tables {cell model} {
         frequency 100e6 columns [wobbl::jobject {*}$ccomp]]
     wobbl::json_write [wobbl::build tables $cell.ramp.json] [wobbl::jobject cell [wobbl::jstring $cell] \
         r_load [dict get $model r_load] columns [wobbl::jobject {*}$ramp]]
+    set waveforms {}
+    foreach waveform [dict get $model waveforms] {
+        set pairs [list sense [wobbl::jstring [dict get $waveform sense]] fixture [wobbl::jstring half] \
+            v_fixture [wobbl::jobject {*}[dict get $waveform v_fixture]] \
+            axis_s [wobbl::jnumbers [dict get $waveform axis]]]
+        foreach column {typ min max} {
+            lappend pairs $column [wobbl::jnumbers [dict get $waveform $column]]
+        }
+        lappend waveforms [wobbl::jobject {*}$pairs]
+    }
+    wobbl::json_write [wobbl::build tables $cell.vt.json] [wobbl::jobject cell [wobbl::jstring $cell] \
+        r_fixture [dict get $model r_load] window 10e-9 waveforms [wobbl::jarray {*}$waveforms] \
+        sstl [wobbl::jobject]]
 }
 
 # the standard corners defined strong first and weak last
@@ -237,13 +296,13 @@ test ibis-corner-order-flow {the flow's tables written with corners defined max,
     testing::flow_outputs
     set cell $ibistest::cell
     set folder [testing::temp_dir ibis_corner_order_flow]
-    foreach kind {iv ccomp ramp} {
+    foreach kind {iv ccomp ramp vt} {
         file mkdir [file join $folder build tables]
         file copy [wobbl::build tables $cell.$kind.json] [file join $folder build tables]
     }
     set flow [wobbl::read_text [wobbl::build ibis [string tolower $cell].ibs]]
     ibistest::reversed_corners
-    set written [ibistest::in_root $folder {wobbl::read_text [wobbl::write_ibis $cell]}]
+    set written [ibistest::in_root $folder {wobbl::read_text [wobbl::write_ibis $cell -waveforms no]}]
     testing::standard_setup
     set parsed [dict get [wobbl::ibis::parse [wobbl::build ibis [string tolower $cell].ibs]] triout16ma]
     list [expr {$written eq $flow}] [dict get $parsed voltage_range] [dict get $parsed temperature_range]
@@ -279,12 +338,28 @@ test ibis-writer-line {write_ibis passes a note line of 79 characters and stops 
     set found
 } -match glob -result {{{no error} 1} {{wobbl: sg13g2_iopadtriout16ma.ibs line * has 80 characters, not under 80} 0}}
 
-test ibis-flow-files {the flow's files are under 50 KB and 80 characters a line} -body {
+test ibis-flow-files {the flow's files and their candidates with V-t tables are under 50 KB and 80 characters a line} -body {
     testing::flow_outputs
-    lmap path [lsort [glob [wobbl::build ibis *.ibs]]] {
-        expr {[wobbl::ibis::check [file tail $path] [wobbl::read_text $path]] < 50000}
+    set found {}
+    foreach folder {ibis vt} {
+        foreach path [lsort [glob [wobbl::build $folder *.ibs]]] {
+            set text [wobbl::read_text $path]
+            lappend found $folder [expr {[wobbl::ibis::check [file tail $path] $text] < 50000}] \
+                [regexp -all {\[Rising Waveform\]} $text]
+        }
     }
-} -result {1 1}
+    set found
+} -result {ibis 1 0 ibis 1 0 vt 1 3 vt 1 3}
+
+test ibis-waveforms-left-out {write_ibis -waveforms no leaves the V-t tables out of the file and says so, and refuses another word} -body {
+    testing::flow_outputs
+    set cell sg13g2_IOPadTriOut16mA
+    set written [wobbl::read_text [wobbl::build ibis [string tolower $cell].ibs]]
+    set candidate [wobbl::read_text [wobbl::build vt [string tolower $cell].ibs]]
+    list [regexp {The V-t tables are left out} $written] [regexp {The V-t tables are left out} $candidate] \
+        [expr {[string first {[Ramp]} $written] > 0}] \
+        [testing::error_of {wobbl::write_ibis $cell -waveforms maybe}]
+} -result {1 0 1 {wobbl: write_ibis sg13g2_IOPadTriOut16mA: -waveforms is yes or no, not maybe}}
 
 test ibis-vin-refused {an I/O or Input model without Vinl or Vinh fails} -body {
     set model [ibistest::model weak-in-min]
@@ -365,3 +440,30 @@ test ibis-parse-refuses {a garbled table row, a short range or a table outside a
     }
     set messages
 } -match glob -result {{wobbl: cannot read the number '-17.x*'} {*line * a table row needs a voltage and three currents} {*line * \[voltage range\] needs typ, min and max} {*line * a table outside any \[Model\]}}
+
+test ibis-waveform-parse-refuses {a waveform without R_fixture or V_fixture_min, going back in time, garbled or cut off fails} -body {
+    set model [ibistest::model weak-in-min]
+    set text [wobbl::ibis::file_text sg13g2_IOPadInOut30mA [list $model] {}]
+    set folder [testing::temp_dir ibis_waveform_parse]
+    set cases [list \
+        [regsub {\nR_fixture = 50\n} $text "\n"] \
+        [regsub {\nV_fixture_min = \S+\n} $text "\n"] \
+        [string map {0.9000ns 0.3000ns} $text] \
+        [string map {0.9000ns {0.9000ns 1.61933V}} $text] \
+        [regsub {\n\[End\]\n} $text "\n"] \
+        [string map {{R_fixture = 50} {C_fixture = 1p}} $text]]
+    set messages {}
+    foreach case $cases index {1 2 3 4 5 6} {
+        set path [wobbl::write_text [file join $folder case$index.ibs] $case]
+        lappend messages [testing::error_of {wobbl::ibis::parse $path}]
+    }
+    set messages
+} -match glob -result {{*line *: the waveform before this line has no R_fixture} {*line *: the waveform before this line has no V_fixture of its min column} {*line *: the waveform before this line goes back in time at 0.3000 ns} {*line *: cannot read '0.9000ns*' in a waveform} {*: the file ends inside a waveform} {*line *: cannot read 'C_fixture = 1p' in a waveform}}
+
+test ibis-waveform-write-refuses {a waveform with NA, a short column, one row or an unknown sense is not written} -body {
+    set waveform [lindex [ibistest::waveforms {typ 3.3 min 3.0 max 3.6}] 0]
+    list [testing::error_of {wobbl::ibis::waveform_lines [dict replace $waveform min {0.5 NA 1.0 1.2 1.3}]}] \
+        [testing::error_of {wobbl::ibis::waveform_lines [dict replace $waveform max {0.5 1.0}]}] \
+        [testing::error_of {wobbl::ibis::waveform_lines [dict replace $waveform axis 0 typ 0.5 min 0.5 max 0.5]}] \
+        [testing::error_of {wobbl::ibis::waveform_lines [dict replace $waveform sense up]}]
+} -result {{wobbl: the min column of a rise waveform holds 'NA'} {wobbl: the max column of a rise waveform has 2 rows, the time column 5} {wobbl: a rise waveform has fewer than two rows} {wobbl: a waveform is rise or fall, not up}}

@@ -28,35 +28,54 @@ test pending-garbled {a row without a reason of three words, or a missing list, 
 } -result {1 1 1}
 
 test pending-clean {two cells written and four listed pass} -body {
-    wobbl::pending::problems [pendingtest::rows] [testing::cases pending_wobbl.toml] $pendingtest::both
+    wobbl::pending::problems [pendingtest::rows] [testing::cases pending_wobbl.toml] $pendingtest::both {}
 } -result {}
 
 test pending-accuracy {an accuracy row is refused, whichever figure it names} -body {
     set found {}
     foreach figure {iv_error vt_delay_error vt_slew_error ramp_error} {
         set rows [concat [pendingtest::rows] [list [list wobbl:spec:${figure}_inout30ma "a measured miss here"]]]
-        lappend found [llength [wobbl::pending::problems $rows [testing::cases pending_wobbl.toml] $pendingtest::both]]
+        lappend found [llength [wobbl::pending::problems $rows [testing::cases pending_wobbl.toml] $pendingtest::both {}]]
     }
     set found
 } -result {1 1 1 1}
 
 test pending-cell-missing {a cell neither written nor listed is named} -body {
     set rows [lrange [pendingtest::rows] 1 end]
-    wobbl::pending::problems $rows [testing::cases pending_wobbl.toml] $pendingtest::both
+    wobbl::pending::problems $rows [testing::cases pending_wobbl.toml] $pendingtest::both {}
 } -result {{sg13g2_IOPadOut4mA is neither written to models/ibis nor listed as ibis:sg13g2_IOPadOut4mA/present}}
 
 test pending-cell-left-out {a cell listed as left out passes, and a fault that needs it is named} -body {
     set rows [concat [pendingtest::rows] [list {ibis:sg13g2_IOPadTriOut16mA/present {misses by 6.1% in the high state}}]]
-    wobbl::pending::problems $rows [testing::cases pending_wobbl.toml] sg13g2_iopadinout30ma.ibs
+    wobbl::pending::problems $rows [testing::cases pending_wobbl.toml] sg13g2_iopadinout30ma.ibs {}
 } -result {{fault pullup_in_pulldown needs sg13g2_IOPadTriOut16mA, whose model is left out}}
 
 test pending-cell-both {a cell written and listed as left out is named} -body {
     set rows [concat [pendingtest::rows] [list {ibis:sg13g2_IOPadTriOut16mA/present {misses by 6.1% in the high state}}]]
-    llength [wobbl::pending::problems $rows [testing::cases pending_wobbl.toml] $pendingtest::both]
+    llength [wobbl::pending::problems $rows [testing::cases pending_wobbl.toml] $pendingtest::both {}]
 } -result 1
 
+test pending-waveforms {V-t tables left out must be listed, and a listed cell must be written without them} -body {
+    set listed [concat [pendingtest::rows] [list {ibis:sg13g2_IOPadTriOut16mA/waveforms {misses by 6.1% in 20% to 80% time}}]]
+    set toml [testing::cases pending_wobbl.toml]
+    list [wobbl::pending::problems $listed $toml $pendingtest::both sg13g2_iopadtriout16ma.ibs] \
+        [wobbl::pending::problems [pendingtest::rows] $toml $pendingtest::both sg13g2_iopadtriout16ma.ibs] \
+        [wobbl::pending::problems $listed $toml $pendingtest::both {}] \
+        [wobbl::pending::problems $listed $toml sg13g2_iopadinout30ma.ibs {}]
+} -result {{} {{sg13g2_IOPadTriOut16mA is written without V-t tables and not listed as ibis:sg13g2_IOPadTriOut16mA/waveforms}} {{ibis:sg13g2_IOPadTriOut16mA/waveforms is listed, but sg13g2_IOPadTriOut16mA is not written without V-t tables}} {{sg13g2_IOPadTriOut16mA is neither written to models/ibis nor listed as ibis:sg13g2_IOPadTriOut16mA/present} {ibis:sg13g2_IOPadTriOut16mA/waveforms is listed, but sg13g2_IOPadTriOut16mA is not written without V-t tables} {fault pullup_in_pulldown needs sg13g2_IOPadTriOut16mA, whose model is left out}}}
+
+test pending-plain-files {a file without a waveform keyword is plain, one with either keyword is not, a missing one fails} -body {
+    set folder [testing::temp_dir pending_plain]
+    wobbl::write_text [file join $folder a.ibs] "\[Model\] a\n\[Ramp\]\n"
+    wobbl::write_text [file join $folder b.ibs] "\[Model\] b\n\[Falling Waveform\]\n"
+    wobbl::write_text [file join $folder c.ibs] "\[Model\] c\n\[Rising Waveform\]\n"
+    list [wobbl::pending::plain_files [lmap name {a b c} {file join $folder $name.ibs}]] \
+        [testing::error_of {wobbl::pending::plain_files [list [file join $folder none.ibs]]}]
+} -match glob -result {a.ibs {wobbl: cannot read *none.ibs}}
+
 test pending-project {the project's own list and configuration pass the check} -body {
-    set written [lmap path [glob -directory [file join $testing::root models ibis] *.ibs] {file tail $path}]
+    set paths [glob -directory [file join $testing::root models ibis] *.ibs]
+    set written [lmap path $paths {file tail $path}]
     wobbl::pending::problems [wobbl::pending::read [file join $testing::root signoff pending]] \
-        [file join $testing::root signoff wobbl.toml] $written
+        [file join $testing::root signoff wobbl.toml] $written [wobbl::pending::plain_files $paths]
 } -result {}

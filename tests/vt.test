@@ -196,3 +196,130 @@ test vt-ramp-load-line {the settled swing of each [Ramp] edge meets the load lin
     }
     set problems
 } -result {}
+
+# a waveform of three samples whose middle lies off the straight line by a share of the swing
+proc ::vttest::bent {share} {
+    set times {0 1e-9 2e-9}
+    set columns [dict create]
+    foreach column {typ min max} swing {1.0 0.6 1.5} {
+        dict set columns $column [list 0.0 [expr {$swing * (0.5 + $share)}] $swing]
+    }
+    return [list $times $columns]
+}
+
+test vt-reduce-bound {a middle sample 0.11% of the swing off the line is kept, 0.09% is dropped} -body {
+    list [wobbl::vt::reduce {*}[vttest::bent 0.0011]] [wobbl::vt::reduce {*}[vttest::bent 0.0009]]
+} -result {{0 1 2} {0 2}}
+
+test vt-reduce-column {one column just past the bound keeps the row for all three} -body {
+    lassign [vttest::bent 0.0009] times columns
+    dict set columns min [list 0.0 [expr {0.6 * 0.5 + 0.6 * 0.0011}] 0.6]
+    set kept_min [wobbl::vt::reduce $times $columns]
+    dict set columns min [list 0.0 0.3 0.6]
+    dict set columns max [list 1.5 [expr {1.5 * 0.5 - 1.5 * 0.0011}] 0.0]
+    list $kept_min [wobbl::vt::reduce $times $columns]
+} -result {{0 1 2} {0 1 2}}
+
+# a zigzag whose every sample is a row: each lies 0.5% of the swing off its neighbours' line
+proc ::vttest::zigzag {count} {
+    set times {}
+    set columns [dict create typ {} min {} max {}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend times [expr {$i * 10e-12}]
+        set ramp [expr {double($i) / ($count - 1)}]
+        set wiggle [expr {($i % 2 ? 0.005 : -0.005) * ($i > 0 && $i < $count - 1)}]
+        foreach column {typ min max} swing {1.0 0.7 1.3} {
+            dict lappend columns $column [expr {$swing * ($ramp + $wiggle)}]
+        }
+    }
+    return [list $times $columns]
+}
+
+test vt-reduce-rows {100 rows pass and 101 rows fail} -body {
+    list [llength [wobbl::vt::reduce {*}[vttest::zigzag 100]]] \
+        [testing::error_of {wobbl::vt::reduce {*}[vttest::zigzag 101]}]
+} -result {100 {wobbl: a waveform needs 101 rows, more than 100, to stay within 0.1% of its swing}}
+
+test vt-reduce-refuses {a short column, a non-number, a flat column or one sample fails} -body {
+    lassign [vttest::bent 0.0] times columns
+    list [testing::error_of {wobbl::vt::reduce $times [dict replace $columns min {0.0 0.3}]}] \
+        [testing::error_of {wobbl::vt::reduce $times [dict replace $columns max {0.0 nan 1.5}]}] \
+        [testing::error_of {wobbl::vt::reduce $times [dict replace $columns typ {0.5 0.6 0.5}]}] \
+        [testing::error_of {wobbl::vt::reduce {0} {typ 0 min 0 max 0}}]
+} -result {{wobbl: the min column of a waveform has 2 samples, the time column 3} {wobbl: the max column of a waveform holds 'nan'} {wobbl: the typ column of a waveform does not swing} {wobbl: a waveform needs two or more samples}}
+
+test vt-far-edge {an exponential far end gives its delay from the c2p 50% point and tau ln 4} -body {
+    set problems {}
+    foreach sense {rise fall} v1 {3.3 3.0} tau {800e-12 1.2e-9} {
+        set times {}
+        set values {}
+        for {set i 0} {$i <= 4000} {incr i} {
+            set t [expr {$i * 10e-12}]
+            set decay [expr {$t <= 1e-9 ? 1.0 : exp(-($t - 1e-9) / $tau)}]
+            lappend times $t
+            lappend values [expr {$sense eq "rise" ? $v1 * (1.0 - $decay) : $v1 * $decay}]
+        }
+        set edge [wobbl::vt::far_edge $times $values]
+        # the c2p ramp is 50% through at 0.225 ns; the far end reaches 50% at 1 ns + tau ln 2
+        lappend problems {*}[vttest::check "$sense delay" [dict get $edge delay] \
+            [expr {1e-9 + $tau * log(2.0) - 0.225e-9}] 0.2e-12]
+        lappend problems {*}[vttest::check "$sense transition" [dict get $edge transition] \
+            [expr {$tau * log(4.0)}] 0.2e-12]
+    }
+    set problems
+} -result {}
+
+test vt-far-edge-unsettled {a far end still 1.1 mV off in the last tenth of its window fails} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend times [expr {$i * 100e-12}]
+        lappend values [expr {$i < 20 ? 0.0 : ($i < 95 ? 3.3 : 3.3 - 0.0011)}]
+    }
+    testing::error_of {wobbl::vt::far_edge $times $values}
+} -match glob -result {wobbl: the edge has not settled within 1 mV*}
+
+test vt-flow-waveforms {the flow's waveforms share one time column from 0 to 9.8 ns in at most 100 rows} -body {
+    testing::flow_outputs
+    set problems {}
+    foreach cell {sg13g2_IOPadInOut30mA sg13g2_IOPadTriOut16mA} {
+        set data [wobbl::json_read [wobbl::build tables $cell.vt.json]]
+        set senses {}
+        foreach waveform [dict get $data waveforms] {
+            set axis [dict get $waveform axis_s]
+            lappend senses [dict get $waveform sense]/[dict get $waveform fixture]
+            if {[lindex $axis 0] != 0 || abs([lindex $axis end] - 9.8e-9) > 1e-15 || [llength $axis] > 100} {
+                lappend problems "$cell [dict get $waveform sense] [dict get $waveform fixture]:\
+                    [llength $axis] rows from [lindex $axis 0] to [lindex $axis end]"
+            }
+            foreach column {typ min max} {
+                if {[llength [dict get $waveform $column]] != [llength $axis]} {
+                    lappend problems "$cell $column column length"
+                }
+            }
+        }
+        if {$senses ne {rise/gnd rise/vcc rise/half fall/gnd fall/vcc fall/half}} {
+            lappend problems "$cell waveforms $senses"
+        }
+        foreach column {typ min max} {
+            foreach sense {rise fall} {
+                if {![dict exists $data sstl $column $sense delay]} {
+                    lappend problems "$cell has no SSTL $sense edge at $column"
+                }
+            }
+        }
+    }
+    set problems
+} -result {}
+
+test vt-crossing-direction {a crossing against the asked sense is passed over, both senses, and a bad sense fails} -body {
+    # dips through 0.5 V going down at 5 ns before rising through it at 25 ns;
+    # the falling case rises through it at 5 ns and falls through it at 25 ns
+    set times {0 10 20 30 40}
+    set values {0.6 0.4 0.2 0.8 1.0}
+    list [wobbl::vt::crossing $times $values 0.5] [wobbl::vt::crossing $times $values 0.5 up] \
+        [wobbl::vt::crossing $times {0.4 0.6 0.8 0.2 0.0} 0.5 down] \
+        [testing::error_of {wobbl::vt::crossing $times {0.6 0.4 0.2 0.1 0.0} 0.5 up}] \
+        [testing::error_of {wobbl::vt::crossing $times $values 0.5 sideways}]
+} -result {5.0 25.0 25.0 {wobbl: the waveform never crosses 0.5000 V going up} {wobbl: a crossing direction is any, up or down, not sideways}}
+

@@ -119,6 +119,46 @@ proc ::wobbl::ibis::model_lines {model} {
         lappend lines [row $row $widths]
     }
     lappend lines "R_load = [format %g [dict get $model r_load]]"
+    foreach waveform [dict get $model waveforms] {
+        lappend lines | {*}[waveform_lines $waveform]
+    }
+    return $lines
+}
+
+# one [Rising Waveform] or [Falling Waveform] with its fixture
+proc ::wobbl::ibis::waveform_lines {waveform} {
+    set sense [dict get $waveform sense]
+    if {$sense ni {rise fall}} {
+        ::wobbl::fail "a waveform is rise or fall, not $sense"
+    }
+    set axis [dict get $waveform axis]
+    set count [llength $axis]
+    if {$count < 2} {
+        ::wobbl::fail "a $sense waveform has fewer than two rows"
+    }
+    foreach column {typ min max} {
+        set values [dict get $waveform $column]
+        if {[llength $values] != $count} {
+            ::wobbl::fail "the $column column of a $sense waveform has [llength $values] rows, the time column $count"
+        }
+        foreach value $values {
+            if {![::wobbl::is_number $value]} {
+                ::wobbl::fail "the $column column of a $sense waveform holds '$value'"
+            }
+        }
+    }
+    set volts [dict get $waveform v_fixture]
+    set lines [list [expr {$sense eq "rise" ? {[Rising Waveform]} : {[Falling Waveform]}}] \
+        "R_fixture = [format %g [dict get $waveform r_fixture]]" \
+        "V_fixture = [format %.4f [dict get $volts typ]]" \
+        "V_fixture_min = [format %.4f [dict get $volts min]]" \
+        "V_fixture_max = [format %.4f [dict get $volts max]]"]
+    set widths {14 15 15 15}
+    lappend lines [row {{| time} V(typ) V(min) V(max)} $widths]
+    foreach time $axis typ [dict get $waveform typ] min [dict get $waveform min] max [dict get $waveform max] {
+        lappend lines [row [list [format %.4fns [expr {$time * 1e9}]] \
+            {*}[lmap value [list $typ $min $max] {format %.5fV $value}]] $widths]
+    }
     return $lines
 }
 
@@ -187,8 +227,17 @@ proc ::wobbl::ibis::model {cell} {
     set tables [::wobbl::json_read [::wobbl::build tables $cell.iv.json]]
     set ccomp [::wobbl::json_read [::wobbl::build tables $cell.ccomp.json]]
     set ramp [::wobbl::json_read [::wobbl::build tables $cell.ramp.json]]
+    set edges [::wobbl::json_read [::wobbl::build tables $cell.vt.json]]
     set model [dict create name [dict get $pad model] type [dict get $pad model_type] \
-        r_load [dict get $ramp r_load] ramp [dict get $ramp columns]]
+        r_load [dict get $ramp r_load] ramp [dict get $ramp columns] waveforms {}]
+    foreach edge [dict get $edges waveforms] {
+        set waveform [dict create sense [dict get $edge sense] r_fixture [dict get $edges r_fixture] \
+            v_fixture [dict get $edge v_fixture] axis [dict get $edge axis_s]]
+        foreach column {typ min max} {
+            dict set waveform $column [dict get $edge $column]
+        }
+        dict lappend model waveforms $waveform
+    }
     foreach name {pulldown pullup gnd_clamp power_clamp} {
         dict set model tables $name [::wobbl::iv::read_table [dict get $tables tables $name]]
     }
@@ -224,14 +273,36 @@ proc ::wobbl::ibis::corner_notes {} {
 }
 
 # write the IBIS file of a cell
-proc ::wobbl::write_ibis {cell} {
-    file delete -force [build ibis [string tolower $cell].ibs]
-    set text [ibis::file_text $cell [list [ibis::model $cell]] [ibis::corner_notes]]
+# write the IBIS file of a cell; with -waveforms no its V-t tables are left out
+# of it and written only into the candidate under build/vt that the edge proof reads
+proc ::wobbl::write_ibis {cell args} {
+    set options [options write_ibis $args {waveforms yes}]
+    set keep [dict get $options waveforms]
+    if {$keep ni {yes no}} {
+        fail "write_ibis $cell: -waveforms is yes or no, not $keep"
+    }
     set name [string tolower $cell].ibs
-    set bytes [ibis::check $name $text]
     set path [build ibis $name]
+    set candidate [build vt $name]
+    file delete -force $path $candidate
+    set model [ibis::model $cell]
+    set notes [ibis::corner_notes]
+
+    # the candidate carries every table measured
+    set full [ibis::file_text $cell [list $model] $notes]
+    set text $full
+    if {$keep eq "no"} {
+        dict set model waveforms {}
+        lappend notes "The V-t tables are left out: their playback misses" \
+            "the edge limit on unseen loads (see signoff/pending)."
+        set text [ibis::file_text $cell [list $model] $notes]
+    }
+    ibis::check $name $full
+    set bytes [ibis::check $name $text]
+    write_text $candidate $full
     write_text $path $text
-    say "write_ibis $cell: $path, $bytes bytes"
+    say "write_ibis $cell: $path, $bytes bytes, V-t tables [expr {$keep eq "yes" ? "written" : "left out"}];\
+        candidate with V-t tables $candidate"
     return $path
 }
 
@@ -262,11 +333,23 @@ proc ::wobbl::ibis::parse {path} {
         }
         if {[regexp {^\[([^\]]+)\]\s*(.*)$} $line -> keyword rest]} {
             set keyword [string tolower $keyword]
+            if {$section eq "waveform"} {
+                set closed [close_waveform $waveform "$path line $number"]
+                dict set models $model waveforms [linsert [dict get $models $model waveforms] end $closed]
+            }
             set section ""
             switch -- $keyword {
                 model {
                     set model [string trim $rest]
-                    dict set models $model [dict create name $model tables {}]
+                    dict set models $model [dict create name $model tables {} waveforms {}]
+                }
+                {rising waveform} - {falling waveform} {
+                    if {$model eq ""} {
+                        ::wobbl::fail "$path line $number: a waveform outside any \[Model\]"
+                    }
+                    set section waveform
+                    set waveform [dict create sense [expr {$keyword eq "rising waveform" ? "rise" : "fall"}] \
+                        axis {} typ {} min {} max {}]
                 }
                 pulldown - pullup - {gnd clamp} - {power clamp} {
                     if {$model eq ""} {
@@ -295,6 +378,25 @@ proc ::wobbl::ibis::parse {path} {
         }
         set words [regexp -all -inline {\S+} $line]
         if {$model eq ""} {
+            continue
+        }
+        if {$section eq "waveform"} {
+            if {[regexp {^(R_fixture|V_fixture|V_fixture_min|V_fixture_max)\s*=\s*(\S+)$} [string trim $line] \
+                    -> name word]} {
+                set key [dict get {R_fixture r_fixture V_fixture typ V_fixture_min min V_fixture_max max} $name]
+                if {$key eq "r_fixture"} {
+                    dict set waveform r_fixture [number $word]
+                } else {
+                    dict set waveform v_fixture $key [number $word]
+                }
+            } elseif {[llength $words] == 4} {
+                dict lappend waveform axis [number [lindex $words 0]]
+                foreach column {typ min max} word [lrange $words 1 end] {
+                    dict lappend waveform $column [number $word]
+                }
+            } else {
+                ::wobbl::fail "$path line $number: cannot read '[string trim $line]' in a waveform"
+            }
             continue
         }
         if {$section in {pulldown pullup gnd_clamp power_clamp}} {
@@ -329,5 +431,30 @@ proc ::wobbl::ibis::parse {path} {
             {^R_load$} {dict set models $model r_load [number [lindex $words end]]}
         }
     }
+    if {$section eq "waveform"} {
+        ::wobbl::fail "$path: the file ends inside a waveform"
+    }
     return $models
+}
+
+# a waveform read whole: its fixture and at least two rows in time order
+proc ::wobbl::ibis::close_waveform {waveform where} {
+    if {![dict exists $waveform r_fixture]} {
+        ::wobbl::fail "$where: the waveform before this line has no R_fixture"
+    }
+    foreach column {typ min max} {
+        if {![dict exists $waveform v_fixture $column]} {
+            ::wobbl::fail "$where: the waveform before this line has no V_fixture of its $column column"
+        }
+    }
+    set axis [dict get $waveform axis]
+    if {[llength $axis] < 2} {
+        ::wobbl::fail "$where: the waveform before this line has fewer than two rows"
+    }
+    foreach earlier [lrange $axis 0 end-1] later [lrange $axis 1 end] {
+        if {$later <= $earlier} {
+            ::wobbl::fail "$where: the waveform before this line goes back in time at [format %.4f [expr {$later * 1e9}]] ns"
+        }
+    }
+    return $waveform
 }

@@ -71,8 +71,20 @@ proc ::wobbl::pending::toml_blocks {path} {
     return $blocks
 }
 
-# what CI refuses: an accuracy row, a cell neither written nor listed, a fault on a missing cell
-proc ::wobbl::pending::problems {rows configuration written} {
+# the written files, by name, that carry no V-t tables
+proc ::wobbl::pending::plain_files {paths} {
+    set plain {}
+    foreach path $paths {
+        if {![regexp {\[(Rising|Falling) Waveform\]} [::wobbl::read_text $path]]} {
+            lappend plain [file tail $path]
+        }
+    }
+    return $plain
+}
+
+# what CI refuses: an accuracy row, a cell neither written nor listed, V-t tables
+# left out and not listed or listed and not left out, a fault on a missing cell
+proc ::wobbl::pending::problems {rows configuration written plain} {
     variable cells
     set problems {}
     foreach key [accuracy_rows $rows] {
@@ -80,13 +92,21 @@ proc ::wobbl::pending::problems {rows configuration written} {
     }
     set keys [lmap row $rows {lindex $row 0}]
     foreach cell $cells {
+        set name [string tolower $cell].ibs
         set listed [expr {"ibis:$cell/present" in $keys}]
-        set file [expr {"[string tolower $cell].ibs" in $written}]
+        set file [expr {$name in $written}]
         if {!$listed && !$file} {
             lappend problems "$cell is neither written to models/ibis nor listed as ibis:$cell/present"
         }
         if {$listed && $file} {
             lappend problems "$cell is written and also listed as left out"
+        }
+        set tables_listed [expr {"ibis:$cell/waveforms" in $keys}]
+        if {$file && $name in $plain && !$tables_listed} {
+            lappend problems "$cell is written without V-t tables and not listed as ibis:$cell/waveforms"
+        }
+        if {$tables_listed && !($file && $name in $plain)} {
+            lappend problems "ibis:$cell/waveforms is listed, but $cell is not written without V-t tables"
         }
     }
     set benches [dict create]

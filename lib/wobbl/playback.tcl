@@ -37,13 +37,17 @@ proc ::wobbl::playback::wrap {head words tail} {
     return [join $lines \n]
 }
 
-# the behavioural subcircuit of one [Model] and one column; ku and kd hold the driver
-proc ::wobbl::playback::subckt {model column name} {
-    variable tables
+proc ::wobbl::playback::check_column {column} {
     if {$column ni {typ min max}} {
         ::wobbl::fail "the playback column is typ, min or max, not $column"
     }
-    set lines [list ".subckt $name pad puref pdref gcref pcref ku=0 kd=0"]
+}
+
+# the four table sources and C_comp of one column; gains names the factor of each driver
+proc ::wobbl::playback::driver_lines {model column gains} {
+    variable tables
+    check_column $column
+    set lines {}
     foreach {table spec} $tables {
         if {![dict exists $model tables $table]} {
             ::wobbl::fail "model [dict get $model name] has no $table table"
@@ -51,7 +55,7 @@ proc ::wobbl::playback::subckt {model column name} {
         lassign $spec element plus minus gain
         set data [dict get $model tables $table]
         set points [pwl_points [dict get $data axis] [dict get $data $column]]
-        set factor [expr {$gain eq "" ? "" : "\{$gain\} * "}]
+        set factor [expr {$gain eq "" ? "" : "[dict get $gains $gain] * "}]
         if {$table in {pulldown gnd_clamp}} {
             set head "$element pad $minus i = ${factor}pwl(v(pad,$minus),"
         } else {
@@ -65,8 +69,258 @@ proc ::wobbl::playback::subckt {model column name} {
     set ccomp [dict get $model ccomp $column]
     # C_comp returns to the die rails, half to each driver reference, never to node 0
     lappend lines "ccpd pad pdref [format %.6g [expr {$ccomp / 2}]]" \
-        "ccpu pad puref [format %.6g [expr {$ccomp / 2}]]" \
-        ".ends $name"
+        "ccpu pad puref [format %.6g [expr {$ccomp / 2}]]"
+    return $lines
+}
+
+# the behavioural subcircuit of one [Model] and one column; ku and kd hold the driver
+proc ::wobbl::playback::subckt {model column name} {
+    set lines [list ".subckt $name pad puref pdref gcref pcref ku=0 kd=0"]
+    lappend lines {*}[driver_lines $model $column {ku {{ku}} kd {{kd}}}] ".ends $name"
+    return [join $lines \n]
+}
+
+# the waveforms of one edge that a method solves from, checked
+proc ::wobbl::playback::fixtures {model column sense method} {
+    set name [dict get $model name]
+    set vcc [dict get $model voltage_range $column]
+    set found {}
+    set waveforms [expr {[dict exists $model waveforms] ? [dict get $model waveforms] : {}}]
+    foreach waveform $waveforms {
+        if {![dict exists $waveform sense] || [dict get $waveform sense] ni {rise fall}} {
+            ::wobbl::fail "a waveform of model $name is neither rise nor fall"
+        }
+        if {[dict get $waveform sense] ne $sense} {
+            continue
+        }
+        foreach key {r_fixture v_fixture axis} {
+            if {![dict exists $waveform $key]} {
+                ::wobbl::fail "a $sense waveform of model $name has no $key"
+            }
+        }
+        if {![dict exists $waveform $column]} {
+            ::wobbl::fail "a $sense waveform of model $name has no $column column"
+        }
+        if {![dict exists $waveform v_fixture $column]} {
+            ::wobbl::fail "a $sense waveform of model $name has no V_fixture in its $column column"
+        }
+        set resistance [dict get $waveform r_fixture]
+        set target [dict get $waveform v_fixture $column]
+        if {![::wobbl::is_number $resistance] || $resistance <= 0} {
+            ::wobbl::fail "a $sense waveform of model $name has R_fixture $resistance"
+        }
+        if {![::wobbl::is_number $target]} {
+            ::wobbl::fail "a $sense waveform of model $name has V_fixture $target in its $column column"
+        }
+        set label [format "the %s waveform of model %s into %g ohm to %.3f V" $sense $name $resistance $target]
+        set axis [dict get $waveform axis]
+        set values [dict get $waveform $column]
+        if {[llength $axis] < 2 || [llength $values] != [llength $axis]} {
+            ::wobbl::fail "$label needs two or more rows and one $column value per row"
+        }
+        set previous ""
+        foreach time $axis value $values {
+            if {![::wobbl::is_number $time] || ($previous ne "" && $time <= $previous)} {
+                ::wobbl::fail "$label has a time column that does not increase at $time"
+            }
+            if {![::wobbl::is_number $value]} {
+                ::wobbl::fail "$label holds $value in its $column column"
+            }
+            set previous $time
+        }
+        lappend found [dict create r $resistance target $target axis $axis values $values]
+    }
+
+    # pick the fixtures to 0 V and to Vcc
+    if {$method eq "two_fixture"} {
+        set picked {}
+        foreach {rail volts} [list "0 V" 0.0 [format "Vcc (%.3f V)" $vcc] $vcc] {
+            set matches {}
+            foreach fixture $found {
+                if {abs([dict get $fixture target] - $volts) <= 1e-3} {
+                    lappend matches $fixture
+                }
+            }
+            if {[llength $matches] != 1} {
+                ::wobbl::fail "the two-fixture solve needs one $sense waveform to $rail in the $column column;\
+                    model $name has [llength $matches]"
+            }
+            lappend picked [lindex $matches 0]
+        }
+        return $picked
+    }
+    if {[llength $found] < 2} {
+        ::wobbl::fail "the least-squares solve needs two or more $sense waveforms; model $name has [llength $found]"
+    }
+    return $found
+}
+
+# the table current of one column at x
+proc ::wobbl::playback::table_at {model table column x} {
+    return [::wobbl::iv::interp [dict get $model tables $table axis] [dict get $model tables $table $column] $x]
+}
+
+# Ku(t) and Kd(t) of each edge, fitted to the fixture equations of one column
+proc ::wobbl::playback::coefficients {model column {method least_squares}} {
+    check_column $column
+    if {$method ni {least_squares two_fixture}} {
+        ::wobbl::fail "the coefficient method is least_squares or two_fixture, not $method"
+    }
+    set name [dict get $model name]
+    foreach key {voltage_range ccomp} {
+        if {![dict exists $model $key $column] || ![::wobbl::is_number [dict get $model $key $column]]} {
+            ::wobbl::fail "model $name has no $key in its $column column"
+        }
+    }
+    set vcc [dict get $model voltage_range $column]
+    set ccomp [dict get $model ccomp $column]
+    foreach table {pulldown pullup gnd_clamp power_clamp} {
+        if {![dict exists $model tables $table]} {
+            ::wobbl::fail "model $name has no $table table"
+        }
+        pwl_points [dict get $model tables $table axis] [dict get $model tables $table $column]
+    }
+
+    set result [dict create]
+    foreach sense {rise fall} {
+        set used [fixtures $model $column $sense $method]
+
+        # solve on the union of the row times
+        set grid {}
+        set first [lindex [dict get [lindex $used 0] axis] 0]
+        set last [lindex [dict get [lindex $used 0] axis] end]
+        foreach fixture $used {
+            set axis [dict get $fixture axis]
+            if {abs([lindex $axis 0] - $first) > 1e-15 || abs([lindex $axis end] - $last) > 1e-15} {
+                ::wobbl::fail [format "the %s waveforms of model %s cover different times (%.4f to %.4f ns and %.4f to %.4f ns)" \
+                    $sense $name [expr {$first * 1e9}] [expr {$last * 1e9}] \
+                    [expr {[lindex $axis 0] * 1e9}] [expr {[lindex $axis end] * 1e9}]]
+            }
+            lappend grid {*}$axis
+        }
+        set grid [lsort -real -unique $grid]
+
+        set ku {}
+        set kd {}
+        foreach time $grid {
+            lassign {0.0 0.0 0.0 0.0 0.0} saa sac scc sab scb
+            foreach fixture $used {
+                set axis [dict get $fixture axis]
+                set values [dict get $fixture values]
+                set pad [::wobbl::iv::interp $axis $values $time]
+
+                # take dV/dt over 1 ps each side, one-sided at the table ends
+                set before [expr {max($time - 1e-12, $first)}]
+                set after [expr {min($time + 1e-12, $last)}]
+                set slope [expr {([::wobbl::iv::interp $axis $values $after] - [::wobbl::iv::interp $axis $values $before]) \
+                    / ($after - $before)}]
+
+                set a [table_at $model pullup $column [expr {$vcc - $pad}]]
+                set c [table_at $model pulldown $column $pad]
+                set b [expr {([dict get $fixture target] - $pad) / [dict get $fixture r] \
+                    - [table_at $model gnd_clamp $column $pad] \
+                    - [table_at $model power_clamp $column [expr {$vcc - $pad}]] - $ccomp * $slope}]
+                set saa [expr {$saa + $a * $a}]
+                set sac [expr {$sac + $a * $c}]
+                set scc [expr {$scc + $c * $c}]
+                set sab [expr {$sab + $a * $b}]
+                set scb [expr {$scb + $c * $b}]
+            }
+
+            # Refuse a system whose two columns are parallel within 1e-5 rad; its
+            # solution would keep fewer than six good digits.
+            set determinant [expr {$saa * $scc - $sac * $sac}]
+            if {$determinant <= 1e-10 * $saa * $scc} {
+                ::wobbl::fail [format "the %s coefficients of model %s at %s are singular at %.4f ns:\
+                    the pullup and pulldown currents of the fixtures are proportional" \
+                    $sense $name $column [expr {$time * 1e9}]]
+            }
+            lappend ku [expr {($sab * $scc - $sac * $scb) / $determinant}]
+            lappend kd [expr {($saa * $scb - $sac * $sab) / $determinant}]
+        }
+        dict set result $sense [dict create time $grid ku $ku kd $kd]
+    }
+    return $result
+}
+
+# the points of the Ku and Kd sources for edges at the given times
+proc ::wobbl::playback::edge_points {coefficients edges} {
+    set points [dict create ku {} kd {}]
+    set previous ""
+    foreach edge $edges {
+        lassign $edge start sense
+        set table [dict get $coefficients $sense]
+        set times [dict get $table time]
+        if {$previous ne ""} {
+            lassign $previous earlier earlier_sense
+            set length [lindex [dict get $coefficients $earlier_sense time] end]
+            set ended [expr {$earlier + $length}]
+            if {$start <= $ended} {
+                ::wobbl::fail [format "the %s edge at %.3f ns starts before the %s edge at %.3f ns has ended\
+                    its %.3f ns coefficient table" $sense [expr {$start * 1e9}] $earlier_sense \
+                    [expr {$earlier * 1e9}] [expr {$length * 1e9}]]
+            }
+
+            # Step to the next table's first value within the last picosecond
+            # before it, so that each coefficient holds its value between edges.
+            set opening [expr {$start + [lindex $times 0]}]
+            set hold [expr {$opening - min(1e-12, ($opening - $ended) / 2)}]
+            foreach coefficient {ku kd} {
+                dict lappend points $coefficient $hold [lindex [dict get $points $coefficient] end]
+            }
+        }
+        foreach coefficient {ku kd} {
+            foreach time $times value [dict get $table $coefficient] {
+                dict lappend points $coefficient [expr {$start + $time}] $value
+            }
+        }
+        set previous $edge
+    }
+    return $points
+}
+
+# the playback of one column with Ku(t) and Kd(t) placed at each {time sense} edge
+proc ::wobbl::playback::edge_subckt {model column name edges {method least_squares}} {
+    if {[llength $edges] == 0} {
+        ::wobbl::fail "the edge playback needs one or more edges"
+    }
+    set previous ""
+    foreach edge $edges {
+        if {[llength $edge] != 2 || ![::wobbl::is_number [lindex $edge 0]] || [lindex $edge 0] < 0
+                || [lindex $edge 1] ni {rise fall}} {
+            ::wobbl::fail "an edge is a time in seconds, 0 or later, and rise or fall, not '$edge'"
+        }
+        lassign $edge start sense
+        if {$previous ne ""} {
+            lassign $previous earlier earlier_sense
+            if {$start <= $earlier} {
+                ::wobbl::fail [format "the edges are not in time order: %.3f ns follows %.3f ns" \
+                    [expr {$start * 1e9}] [expr {$earlier * 1e9}]]
+            }
+            if {$sense eq $earlier_sense} {
+                ::wobbl::fail [format "the edges at %.3f ns and %.3f ns are both %s; edges must alternate" \
+                    [expr {$earlier * 1e9}] [expr {$start * 1e9}] $sense]
+            }
+        }
+        set previous $edge
+    }
+
+    set points [edge_points [coefficients $model $column $method] $edges]
+    set lines [list ".subckt $name pad puref pdref gcref pcref"]
+    foreach coefficient {ku kd} {
+        set words {}
+        set last ""
+        foreach {time value} [dict get $points $coefficient] {
+            set time [format %.12g $time]
+            if {$last ne "" && $time <= $last} {
+                ::wobbl::fail "the $coefficient source of $name does not advance in time at $time s"
+            }
+            lappend words $time [format %.9g $value]
+            set last $time
+        }
+        lappend lines [wrap "v$coefficient $coefficient pdref pwl([lindex $words 0]," [lrange $words 1 end] ")"]
+    }
+    lappend lines {*}[driver_lines $model $column {ku v(ku,pdref) kd v(kd,pdref)}] ".ends $name"
     return [join $lines \n]
 }
 

@@ -8,6 +8,9 @@ namespace eval ::wobbl::vt {
     variable edge_time 50e-12
     variable step 10e-12
     variable settle 1e-3
+    variable bound 0.001
+    variable rows_max 100
+    variable sstl_window 80e-9
 }
 
 proc ::wobbl::vt::off_inputs {pad corner} {
@@ -62,19 +65,42 @@ proc ::wobbl::measure_ccomp {cell} {
     return $path
 }
 
-# crossing time of a level, by linear interpolation between samples
-proc ::wobbl::vt::crossing {times values level} {
+# crossing time of a level, by linear interpolation between samples; with a
+# direction of up or down only a crossing in that sense counts
+proc ::wobbl::vt::crossing {times values level {direction any}} {
+    if {$direction ni {any up down}} {
+        ::wobbl::fail "a crossing direction is any, up or down, not $direction"
+    }
     set previous_time ""
     foreach time $times value $values {
         if {$previous_time ne ""} {
-            if {($previous_value - $level) * ($value - $level) <= 0 && $previous_value != $value} {
+            set across [expr {($previous_value - $level) * ($value - $level) <= 0 && $previous_value != $value}]
+            set sense [expr {$value > $previous_value ? "up" : "down"}]
+            if {$across && ($direction eq "any" || $direction eq $sense)} {
                 return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
             }
         }
         set previous_time $time
         set previous_value $value
     }
-    ::wobbl::fail "the waveform never crosses [format %.4f $level] V"
+    set words [expr {$direction eq "any" ? "" : " going $direction"}]
+    ::wobbl::fail "the waveform never crosses [format %.4f $level] V$words"
+}
+
+# a waveform must stay within 1 mV of its final value in the last tenth of its window
+proc ::wobbl::vt::settled {times values} {
+    variable settle
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        ::wobbl::fail "a waveform needs two or more samples and one value per sample"
+    }
+    set final [lindex $values end]
+    set window [lindex $times end]
+    foreach time $times value $values {
+        if {$time >= 0.9 * $window && abs($value - $final) > $settle} {
+            ::wobbl::fail "the edge has not settled within 1 mV of [format %.4f $final] V\
+                in the last tenth of its [format %.3g $window] s window"
+        }
+    }
 }
 
 # the 20% to 80% ramp of one edge; the waveform must settle before the window ends
@@ -86,12 +112,8 @@ proc ::wobbl::vt::ramp {times values} {
     }
     set initial [lindex $values 0]
     set final [lindex $values end]
-    set window [lindex $times end]
+    settled $times $values
     foreach time $times value $values {
-        if {$time >= 0.9 * $window && abs($value - $final) > $settle} {
-            ::wobbl::fail "the edge has not settled within 1 mV of [format %.4f $final] V\
-                in the last tenth of its [format %.3g $window] s window"
-        }
         if {$time < $edge_start && abs($value - $initial) > $settle} {
             ::wobbl::fail "the waveform moves before the edge starts"
         }
@@ -123,38 +145,242 @@ proc ::wobbl::vt::edge_inputs {pad corner sense} {
     return [join $lines \n]
 }
 
-# edges into the [Ramp] loads: rising to IOVSS, falling to IOVDD
+# keep the fewest rows whose linear interpolation holds every column within
+# its share of that column's swing at every sample
+proc ::wobbl::vt::reduce {times columns} {
+    variable bound
+    variable rows_max
+    set count [llength $times]
+    if {$count < 2} {
+        ::wobbl::fail "a waveform needs two or more samples"
+    }
+    set limits [dict create]
+    dict for {column values} $columns {
+        if {[llength $values] != $count} {
+            ::wobbl::fail "the $column column of a waveform has [llength $values] samples, the time column $count"
+        }
+        foreach value $values {
+            if {![::wobbl::is_number $value]} {
+                ::wobbl::fail "the $column column of a waveform holds '$value'"
+            }
+        }
+        set swing [expr {abs([lindex $values end] - [lindex $values 0])}]
+        if {$swing <= 0} {
+            ::wobbl::fail "the $column column of a waveform does not swing"
+        }
+        dict set limits $column [expr {$bound * $swing}]
+    }
+
+    # add the worst sample of each run past the bound
+    set kept [list 0 [expr {$count - 1}]]
+    while 1 {
+        set additions {}
+        dict for {column values} $columns {
+            set limit [dict get $limits $column]
+            set curve [::wobbl::iv::resample [lmap index $kept {lindex $times $index}] \
+                [lmap index $kept {lindex $values $index}] $times]
+            set run_worst 0.0
+            set run_index ""
+            set index 0
+            foreach value $values fitted $curve {
+                set ratio [expr {abs($fitted - $value) / $limit}]
+                if {$ratio > 1.0} {
+                    if {$ratio > $run_worst} {
+                        set run_worst $ratio
+                        set run_index $index
+                    }
+                } elseif {$run_index ne ""} {
+                    lappend additions $run_index
+                    set run_worst 0.0
+                    set run_index ""
+                }
+                incr index
+            }
+            if {$run_index ne ""} {
+                lappend additions $run_index
+            }
+        }
+        if {[llength $additions] == 0} {
+            break
+        }
+        set kept [lsort -integer -unique [concat $kept $additions]]
+        if {[llength $kept] > 4 * $rows_max} {
+            ::wobbl::fail "a waveform does not converge to [expr {100 * $bound}]% of its swing"
+        }
+    }
+
+    # drop each row whose neighbours alone keep every column within its bound
+    set position 1
+    while {$position < [llength $kept] - 1} {
+        set left [lindex $kept $position-1]
+        set right [lindex $kept $position+1]
+        set keep 0
+        dict for {column values} $columns {
+            set limit [dict get $limits $column]
+            set t0 [lindex $times $left]
+            set t1 [lindex $times $right]
+            set v0 [lindex $values $left]
+            set v1 [lindex $values $right]
+            for {set index [expr {$left + 1}]} {$index < $right} {incr index} {
+                set fitted [expr {$v0 + ($v1 - $v0) * ([lindex $times $index] - $t0) / ($t1 - $t0)}]
+                if {abs($fitted - [lindex $values $index]) > $limit} {
+                    set keep 1
+                    break
+                }
+            }
+            if {$keep} break
+        }
+        if {$keep} {
+            incr position
+        } else {
+            set kept [lreplace $kept $position $position]
+        }
+    }
+    if {[llength $kept] > $rows_max} {
+        ::wobbl::fail "a waveform needs [llength $kept] rows, more than $rows_max, to stay within\
+            [expr {100 * $bound}]% of its swing"
+    }
+    return $kept
+}
+
+# the fixtures of a corner: name, SPICE lines and voltage
+proc ::wobbl::vt::fixtures {corner resistance} {
+    set vcc [dict get $corner iovdd]
+    set half [expr {$vcc / 2.0}]
+    return [list \
+        gnd [list "rfixture pad iovss $resistance" 0.0] \
+        vcc [list "rfixture pad iovdd $resistance" $vcc] \
+        half [list "rfixture pad fixture $resistance\nvfixture fixture 0 $half" $half]]
+}
+
+# the load of the SSTL noise reference: 43 ohm series, 0.5 ns of 50 ohm line, 10 pF
+proc ::wobbl::vt::sstl_load {} {
+    return "rseries pad line 43\ntline line 0 far 0 z0=50 td=0.5n\ncload far 0 10p"
+}
+
+# delay from the c2p 50% point and the 20% to 80% time of a far-end edge
+proc ::wobbl::vt::far_edge {times values} {
+    variable edge_start
+    variable edge_time
+    settled $times $values
+    set initial [lindex $values 0]
+    set final [lindex $values end]
+    set swing [expr {$final - $initial}]
+    set t20 [crossing $times $values [expr {$initial + 0.2 * $swing}]]
+    set t50 [crossing $times $values [expr {$initial + 0.5 * $swing}]]
+    set t80 [crossing $times $values [expr {$initial + 0.8 * $swing}]]
+    return [dict create delay [expr {$t50 - $edge_start - $edge_time / 2.0}] \
+        transition [expr {abs($t80 - $t20)}] initial $initial final $final]
+}
+
+# the samples of a dump from the start of the c2p ramp, times in whole femtoseconds
+proc ::wobbl::vt::from_edge {rows column} {
+    variable edge_start
+    set times {}
+    set values {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $edge_start - 1e-15} {
+            continue
+        }
+        lappend times [expr {round(($time - $edge_start) * 1e15) / 1e15}]
+        lappend values [lindex $row $column]
+    }
+    return [list $times $values]
+}
+
+# edges into the three fixtures and the SSTL load, at every corner
 proc ::wobbl::measure_vt {cell} {
     set pad [pad $cell]
-    file delete -force [build tables $cell.ramp.json]
+    file delete -force {*}[lmap part {ramp vt} {build tables $cell.$part.json}] [build report vt $cell.txt]
     kit::netlist_copy
     set resistance [dict get $pad fixture]
     set window [dict get $pad window]
     set jobs {}
     set keys {}
+    set fixture_volts [dict create]
     foreach name [corner_names] {
         set corner [corner $name]
-        foreach {sense rail} {rise iovss fall iovdd} {
-            set label "$cell $name vt-$sense-[expr {int($resistance)}]$rail"
+        set column [dict get $corner column]
+        foreach sense {rise fall} {
+            foreach {fixture spec} [vt::fixtures $corner $resistance] {
+                lassign $spec load volts
+                dict set fixture_volts $fixture $column $volts
+                set label "$cell $name vt-$sense-[expr {int($resistance)}]$fixture"
+                lappend jobs [dict create label $label kind tran dumps edge.dat \
+                    deck [deck::fill edge $corner [dict create TITLE $label \
+                        INPUTS [vt::edge_inputs $pad $corner $sense] LOAD $load \
+                        DUT [deck::dut $pad] STEP $vt::step STOP $window]]]
+                lappend keys [list fixture $column $sense $fixture]
+            }
+            set label "$cell $name vt-$sense-sstl"
             lappend jobs [dict create label $label kind tran dumps edge.dat \
-                deck [deck::fill edge $corner [dict create TITLE $label \
-                    INPUTS [vt::edge_inputs $pad $corner $sense] \
-                    LOAD "rload pad $rail $resistance" \
-                    DUT [deck::dut $pad] STEP $vt::step STOP $window]]]
-            lappend keys [list [dict get $corner column] $sense]
+                deck [deck::fill edge_far $corner [dict create TITLE $label \
+                    INPUTS [vt::edge_inputs $pad $corner $sense] LOAD [vt::sstl_load] \
+                    DUT [deck::dut $pad] STEP $vt::step STOP $vt::sstl_window]]]
+            lappend keys [list sstl $column $sense]
         }
     }
     set results [runner::run $jobs]
+
+    # check every edge and keep its samples from the c2p ramp on
+    set waves [dict create]
     set ramps [dict create]
+    set sstl [dict create]
     foreach key $keys result $results {
         set rows [dict get $result dumps edge.dat rows]
-        set times [lmap row $rows {lindex $row 0}]
-        set values [lmap row $rows {lindex $row 1}]
-        if {[catch {vt::ramp $times $values} ramp]} {
-            fail "measure_vt $cell [join $key { }]: [string map {{wobbl: } {}} $ramp]; see [dict get $result dir]"
+        set where "measure_vt $cell [join [lrange $key 1 end] { }]"
+        if {[lindex $key 0] eq "sstl"} {
+            if {[catch {vt::far_edge [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 2}]} edge]} {
+                fail "$where: [string map {{wobbl: } {}} $edge]; see [dict get $result dir]"
+            }
+            dict set sstl {*}[lrange $key 1 end] $edge
+            continue
         }
-        dict set ramps {*}$key $ramp
+        lassign $key -> column sense fixture
+        if {[catch {vt::ramp [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]} ramp]} {
+            fail "$where: [string map {{wobbl: } {}} $ramp]; see [dict get $result dir]"
+        }
+        if {($sense eq "rise" && $fixture eq "gnd") || ($sense eq "fall" && $fixture eq "vcc")} {
+            dict set ramps $column $sense $ramp
+        }
+        dict set waves $sense $fixture $column [vt::from_edge $rows 1]
     }
+
+    # one time column for the three corners of a waveform
+    set waveforms {}
+    set report {}
+    foreach sense {rise fall} {
+        foreach fixture {gnd vcc half} {
+            set times [lindex [dict get $waves $sense $fixture typ] 0]
+            set columns [dict create]
+            foreach column {typ min max} {
+                lassign [dict get $waves $sense $fixture $column] column_times values
+                if {$column_times ne $times} {
+                    fail "measure_vt $cell: the $column edge $sense into the $fixture fixture is sampled\
+                        at other times than typ"
+                }
+                dict set columns $column $values
+            }
+            if {[catch {vt::reduce $times $columns} kept]} {
+                fail "measure_vt $cell $sense $fixture: [string map {{wobbl: } {}} $kept]"
+            }
+            set pairs [list sense [jstring $sense] fixture [jstring $fixture] \
+                v_fixture [jobject {*}[dict get $fixture_volts $fixture]] \
+                axis_s [jnumbers [lmap index $kept {lindex $times $index}]]]
+            foreach column {typ min max} {
+                lappend pairs $column [jnumbers [lmap index $kept {lindex [dict get $columns $column] $index}]]
+            }
+            lappend waveforms [jobject {*}$pairs]
+            lappend report [format "%-5s %-5s %3d rows, swing %s" $sense $fixture [llength $kept] \
+                [join [lmap column {typ min max} {
+                    set values [dict get $columns $column]
+                    format "%s %.3f V to %.3f V" $column [lindex $values 0] [lindex $values end]
+                }] {, }]]
+        }
+    }
+
+    # write the ramp, the waveforms and the SSTL load's edges
     set pairs {}
     dict for {column senses} $ramps {
         set sense_pairs {}
@@ -164,10 +390,28 @@ proc ::wobbl::measure_vt {cell} {
         }
         lappend pairs $column [jobject {*}$sense_pairs]
     }
-    set path [build tables $cell.ramp.json]
-    json_write $path [jobject cell [jstring $cell] r_load $resistance columns [jobject {*}$pairs]]
+    json_write [build tables $cell.ramp.json] [jobject cell [jstring $cell] r_load $resistance \
+        columns [jobject {*}$pairs]]
+    set sstl_pairs {}
+    dict for {column senses} $sstl {
+        set sense_pairs {}
+        dict for {sense edge} $senses {
+            lappend sense_pairs $sense [jobject {*}$edge]
+            lappend report [format "sstl  %-4s %s: delay %.1f ps, 20%% to 80%% %.1f ps, %.3f V to %.3f V" \
+                $sense $column [expr {[dict get $edge delay] * 1e12}] [expr {[dict get $edge transition] * 1e12}] \
+                [dict get $edge initial] [dict get $edge final]]
+        }
+        lappend sstl_pairs $column [jobject {*}$sense_pairs]
+    }
+    set path [build tables $cell.vt.json]
+    json_write $path [jobject cell [jstring $cell] r_fixture $resistance window $window \
+        waveforms [jarray {*}$waveforms] sstl [jobject {*}$sstl_pairs]]
+    write_text [build report vt $cell.txt] "$cell: edges into the 50 ohm fixtures and the SSTL load\n[join $report \n]\n"
     say "measure_vt $cell: ramp at typ rise [format %.3f [dict get $ramps typ rise dv]] V in\
         [format %.1f [expr {[dict get $ramps typ rise dt] * 1e12}]] ps, fall\
         [format %.3f [dict get $ramps typ fall dv]] V in [format %.1f [expr {[dict get $ramps typ fall dt] * 1e12}]] ps"
+    say "measure_vt $cell: SSTL load at typ delay rise [format %.1f [expr {[dict get $sstl typ rise delay] * 1e12}]] ps,\
+        fall [format %.1f [expr {[dict get $sstl typ fall delay] * 1e12}]] ps; waveform rows\
+        [join [lmap line $report {if {[regexp {(\d+) rows} $line -> rows]} {set rows} else continue}] /]"
     return $path
 }

@@ -1,0 +1,470 @@
+# Edge proof tests
+
+namespace eval ::prooftest {
+    variable step 10e-12
+    variable window 10e-9
+    variable middle [expr {$::wobbl::vt::edge_start + $::wobbl::vt::edge_time / 2.0}]
+}
+
+# a waveform sampled at 10 ps: v0 until start, a straight line to v1 at end, then v1
+proc ::prooftest::line {v0 v1 start end {window ""}} {
+    variable step
+    if {$window eq ""} {
+        set window $prooftest::window
+    }
+    set times {}
+    set values {}
+    for {set i 0} {$i <= round($window / $step)} {incr i} {
+        set t [expr {$i * $step}]
+        if {$t <= $start} {
+            set v $v0
+        } elseif {$t >= $end} {
+            set v $v1
+        } else {
+            set v [expr {$v0 + ($v1 - $v0) * ($t - $start) / ($end - $start)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+# move the samples from a time on by an offset
+proc ::prooftest::offset {edge from volts} {
+    lassign $edge times values
+    return [list $times [lmap t $times v $values {expr {$t >= $from ? $v + $volts : $v}}]]
+}
+
+# a message when a number is not within the tolerance of its expected value
+proc ::prooftest::check {label got want tolerance} {
+    if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
+        return [list "$label: $got, expected $want"]
+    }
+    return {}
+}
+
+# a model dict with one waveform per fixture resistance given
+proc ::prooftest::fixture_model {name resistances} {
+    set waveforms {}
+    foreach resistance $resistances {
+        lappend waveforms [dict create sense rise r_fixture $resistance v_fixture {typ 0 min 0 max 0} \
+            axis {0 1e-9} typ {0 0.5} min {0 0.4} max {0 0.6}]
+    }
+    return [dict create name $name waveforms $waveforms]
+}
+
+# the 1.2 V ramp of 50 ps through an RC: the closed form, s from the start of the ramp
+proc ::prooftest::rc_voltage {s tau} {
+    set v 1.2
+    set ramp $::wobbl::vt::edge_time
+    if {$s <= 0} {
+        return 0.0
+    }
+    if {$s <= $ramp} {
+        return [expr {$v / $ramp * ($s - $tau * (1.0 - exp(-$s / $tau)))}]
+    }
+    return [expr {$v / $ramp * ($ramp - $tau * (exp($ramp / $tau) - 1.0) * exp(-$s / $tau))}]
+}
+
+# solve the closed form for the time of a share of the swing, by bisection
+proc ::prooftest::rc_time {share tau} {
+    set low 0.0
+    set high [expr {50.0 * $tau}]
+    for {set i 0} {$i < 200} {incr i} {
+        set s [expr {($low + $high) / 2.0}]
+        if {[rc_voltage $s $tau] < $share * 1.2} {
+            set low $s
+        } else {
+            set high $s
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# the loads' element lines as {element {node ...} value}
+proc ::prooftest::elements {lines} {
+    return [lmap line [split $lines \n] {regexp -all -inline {\S+} $line}]
+}
+
+test proof-rc-second-simulation {an ideal 50 ps ramp into 50 ohm and 2 pF in ngspice meets the closed form on both edges} -body {
+    set resistance 50.0
+    set capacitance 2e-12
+    set tau [expr {$resistance * $capacitance}]
+    set pad [dict create cell rc three_state 0]
+    set jobs {}
+    foreach sense {rise fall} {
+        set label "proof test rc $sense"
+        lappend jobs [dict create label $label kind tran dumps edge.dat deck [wobbl::deck::fill proof_rc {} \
+            [dict create TITLE $label INPUTS [wobbl::vt::edge_inputs $pad {vdd 1.2} $sense] \
+                LOAD "rrc c2p far $resistance\ncrc far 0 $capacitance" \
+                STEP 10e-12 STOP 2e-9 VECTORS v(far)]]]
+    }
+    set results [wobbl::runner::run $jobs [testing::temp_dir proof_rc]]
+
+    # the closed form from the start of the ramp, moved to the c2p 50% point
+    set s20 [prooftest::rc_time 0.2 $tau]
+    set s50 [prooftest::rc_time 0.5 $tau]
+    set s80 [prooftest::rc_time 0.8 $tau]
+    set delay [expr {$s50 - $::wobbl::vt::edge_time / 2.0}]
+    set transition [expr {$s80 - $s20}]
+    puts [format "  closed form: t50 %.3f ps, 20%% to 80%% %.3f ps" [expr {$delay * 1e12}] [expr {$transition * 1e12}]]
+
+    # A factor of 2 in RC moves t50 by 60 ps and dt by 139 ps or more, and a
+    # swapped edge moves both levels by 1.2 V; the tolerance is 0.5 ps and 1 mV.
+    set problems {}
+    foreach sense {rise fall} ends {{0.0 1.2} {1.2 0.0}} result $results {
+        lassign $ends initial final
+        lassign [wobbl::proof::far_end $result far] times values
+        set levels [wobbl::proof::levels $times $values]
+        set found [wobbl::proof::timing netlist $times $values $levels]
+        puts [format "  %s: t50 %.3f ps, 20%% to 80%% %.3f ps, from %.4f V to %.4f V" $sense \
+            [expr {[dict get $found delay] * 1e12}] [expr {[dict get $found transition] * 1e12}] \
+            [dict get $levels initial] [dict get $levels final]]
+        lappend problems {*}[prooftest::check "$sense initial" [dict get $levels initial] $initial 1e-3]
+        lappend problems {*}[prooftest::check "$sense final" [dict get $levels final] $final 1e-3]
+        lappend problems {*}[prooftest::check "$sense t50" [dict get $found delay] $delay 0.5e-12]
+        lappend problems {*}[prooftest::check "$sense dt" [dict get $found transition] $transition 0.5e-12]
+    }
+    set problems
+} -result {}
+
+test proof-delay-error-hand {two straight edges give the worked delay and slew errors, with a line and with the floor} -body {
+    # Netlist 0 to 1 V from 0.30 ns to 0.80 ns: t20 0.40, t50 0.55, t80 0.70 ns,
+    # so t50 325 ps past the c2p 50% point at 0.225 ns, dt 300 ps. Playback from
+    # 0.32 ns to 0.87 ns: t20 0.43, t50 0.595, t80 0.76 ns, so t50 370 ps, dt 330 ps.
+    # Delay 100 * 45 / 325 = 13.8462%, slew 100 * 30 / 300 = 10%.
+    set plain [wobbl::proof::compare [prooftest::line 0 1.0 0.30e-9 0.80e-9] \
+        [prooftest::line 0 1.0 0.32e-9 0.87e-9] 0]
+
+    # The same edges 0.5 ns later behind a 0.5 ns line: t50 825 ps and 870 ps,
+    # divided by 825 - 500 ps, so the same 13.8462% and not 5.4545%.
+    set line [wobbl::proof::compare [prooftest::line 0 1.0 0.80e-9 1.30e-9] \
+        [prooftest::line 0 1.0 0.82e-9 1.37e-9] 0.5e-9]
+
+    # Falling 1.2 V to 0 from 0.23 ns to 0.27 ns: t50 25 ps, dt 24 ps; playback
+    # from 0.24 ns to 0.29 ns: t50 40 ps, dt 30 ps. Both are divided by the 40 ps
+    # floor: delay 100 * 15 / 40 = 37.5%, slew 100 * 6 / 40 = 15%.
+    set floor [wobbl::proof::compare [prooftest::line 1.2 0 0.23e-9 0.27e-9] \
+        [prooftest::line 1.2 0 0.24e-9 0.29e-9] 0]
+
+    set problems {}
+    foreach {label found delay transition played_delay played_transition delay_error slew_error} [list \
+            plain $plain 325e-12 300e-12 370e-12 330e-12 13.846153846 10.0 \
+            line $line 825e-12 300e-12 870e-12 330e-12 13.846153846 10.0 \
+            floor $floor 25e-12 24e-12 40e-12 30e-12 37.5 15.0] {
+        lappend problems {*}[prooftest::check "$label netlist t50" [dict get $found netlist delay] $delay 1e-16]
+        lappend problems {*}[prooftest::check "$label netlist dt" [dict get $found netlist transition] $transition 1e-16]
+        lappend problems {*}[prooftest::check "$label playback t50" [dict get $found playback delay] $played_delay 1e-16]
+        lappend problems {*}[prooftest::check "$label playback dt" [dict get $found playback transition] $played_transition 1e-16]
+        lappend problems {*}[prooftest::check "$label delay error" [dict get $found delay_error] $delay_error 1e-6]
+        lappend problems {*}[prooftest::check "$label slew error" [dict get $found slew_error] $slew_error 1e-6]
+    }
+    set problems
+} -result {}
+
+test proof-floor {a netlist t50 or dt of 39 ps is divided by 40 ps and one of 41 ps by itself, with and without the line} -body {
+    set found {}
+    foreach {netlist_time line_delay} {39e-12 0 41e-12 0 539e-12 0.5e-9 541e-12 0.5e-9} {
+        set netlist [dict create delay $netlist_time transition [expr {$netlist_time - $line_delay}]]
+        set playback [dict create delay [expr {$netlist_time + 1e-12}] transition [expr {$netlist_time - $line_delay - 1e-12}]]
+        set errors [wobbl::proof::errors $netlist $playback $line_delay]
+        lappend found [format "%.4f %.4f %.1f" [dict get $errors delay_error] [dict get $errors slew_error] \
+            [expr {[dict get $errors delay_divisor] * 1e12}]]
+    }
+    set found
+} -result {{2.5000 2.5000 40.0} {2.4390 2.4390 41.0} {2.5000 2.5000 40.0} {2.4390 2.4390 41.0}}
+
+test proof-settled {a netlist far end 0.9 mV off in the last tenth passes, 1.1 mV fails, above and below} -body {
+    set playback [prooftest::line 0 1.0 0.32e-9 0.87e-9]
+    set found {}
+    foreach volts {0.9e-3 -0.9e-3 1.1e-3 -1.1e-3} {
+        set netlist [prooftest::offset [prooftest::line 0 1.0 0.30e-9 0.80e-9] 9.2e-9 $volts]
+        # keep the final sample, so that the offset lies against it
+        lassign $netlist times values
+        lset values end 1.0
+        lappend found [testing::error_of {wobbl::proof::compare [list $times $values] $playback 0}]
+    }
+    set found
+} -match glob -result {{no error} {no error} {wobbl: the netlist far end: the edge has not settled within 1 mV of 1.0000 V*} {wobbl: the netlist far end: the edge has not settled within 1 mV of 1.0000 V*}}
+
+test proof-never-crossed {a playback far end that stops short of the 80% level fails and one just past it passes} -body {
+    set netlist [prooftest::line 0 1.0 0.30e-9 0.80e-9]
+    list [testing::error_of {wobbl::proof::compare $netlist [prooftest::line 0 0.799 0.32e-9 0.87e-9] 0}] \
+        [testing::error_of {wobbl::proof::compare $netlist [prooftest::line 0 0.801 0.32e-9 0.87e-9] 0}] \
+        [testing::error_of {wobbl::proof::compare [prooftest::line 1.2 0 0.30e-9 0.80e-9] [prooftest::line 1.2 0.7 0.32e-9 0.87e-9] 0}]
+} -result {{wobbl: the playback far end never crosses its 80% level of 0.8000 V} {no error} {wobbl: the playback far end never crosses its 50% level of 0.6000 V}}
+
+test proof-swing {a netlist far end swinging 0.099 V fails and 0.101 V passes, rising and falling} -body {
+    set playback [prooftest::line 0 1.0 0.32e-9 0.87e-9]
+    list [testing::error_of {wobbl::proof::levels {*}[prooftest::line 0 0.099 0.30e-9 0.80e-9]}] \
+        [testing::error_of {wobbl::proof::levels {*}[prooftest::line 0.2 0.101 0.30e-9 0.80e-9]}] \
+        [testing::error_of {wobbl::proof::levels {*}[prooftest::line 0 0.101 0.30e-9 0.80e-9]}] \
+        [testing::error_of {wobbl::proof::levels {*}[prooftest::line 0.2 0.099 0.30e-9 0.80e-9]}]
+} -result {{wobbl: the netlist far end swings only 0.0990 V} {wobbl: the netlist far end swings only -0.0990 V} {no error} {no error}}
+
+test proof-worst {the worst delay and slew are picked in both orders, from earlier and later playback edges} -body {
+    set netlist [prooftest::line 0 1.0 0.30e-9 0.80e-9]
+    # earlier by 30 ps and later by 20 ps, then later by 40 ps and earlier by 10 ps
+    set records {}
+    foreach {name start end} {early30 0.27e-9 0.77e-9 late20 0.32e-9 0.82e-9 late40 0.34e-9 0.84e-9 early10 0.29e-9 0.79e-9} {
+        set found [wobbl::proof::compare $netlist [prooftest::line 0 1.0 $start $end] 0]
+        dict set records $name [dict merge $found [dict create model $name load series_line_5pf sense rise]]
+    }
+    # slower by 50 ps and faster by 20 ps
+    foreach {name start end} {slow 0.30e-9 0.85e-9 fast 0.30e-9 0.78e-9} {
+        set found [wobbl::proof::compare $netlist [prooftest::line 0 1.0 $start $end] 0]
+        dict set records $name [dict merge $found [dict create model $name load shunt_20pf sense fall]]
+    }
+    set picks {}
+    foreach {figure pair} {delay_error {early30 late20} delay_error {late40 early10} slew_error {slow fast}} {
+        lassign $pair first second
+        foreach order [list [list $first $second] [list $second $first]] {
+            set found [wobbl::proof::worst [lmap name $order {dict get $records $name}] $figure]
+            lappend picks [format "%s %s %s %.4f" [dict get $found model] [dict get $found load] \
+                [dict get $found sense] [dict get $found $figure]]
+        }
+    }
+    set picks
+} -result {{early30 series_line_5pf rise 9.2308} {early30 series_line_5pf rise 9.2308} {late40 series_line_5pf rise 12.3077} {late40 series_line_5pf rise 12.3077} {slow shunt_20pf fall 10.0000} {slow shunt_20pf fall 10.0000}}
+
+test proof-worst-refuses {no record or a record without the figure fails} -body {
+    list [testing::error_of {wobbl::proof::worst {} delay_error}] \
+        [testing::error_of {wobbl::proof::worst {{slew_error 1.0}} delay_error}]
+} -result {{wobbl: no edge to pick the worst delay_error from} {wobbl: an edge record has no delay_error}}
+
+test proof-far-end {the far-end column of a dump is read by its name} -body {
+    set result [dict create dir run dumps [dict create edge.dat [wobbl::runner::read_dump [testing::cases dump_good.dat]]]]
+    wobbl::proof::far_end $result pad
+} -result {{0.00000000e+00 1.00000000e-11 2.00000000e-11} {1.23022553e-09 1.22901209e-09 -3.30000000e-01}}
+
+test proof-far-end-refuses {a missing, garbled, short or unordered dump fails} -body {
+    set names {time v(pad)}
+    set found {}
+    foreach dumps [list {} [dict create edge.dat {names {time v(pad)}}] \
+            [dict create edge.dat [wobbl::runner::read_dump [testing::cases dump_good.dat]]] \
+            [dict create edge.dat [dict create names $names rows {{0 0} {1e-11 1.229O1209e-09}}]] \
+            [dict create edge.dat [dict create names $names rows {{0 0} {1e-11}}]] \
+            [dict create edge.dat [dict create names $names rows {{0 0} {0 0.5}}]] \
+            [dict create edge.dat [dict create names $names rows {{0 0}}]]] node {pad pad far pad pad pad pad} {
+        lappend found [testing::error_of {wobbl::proof::far_end [dict create dir run dumps $dumps] $node}]
+    }
+    set found
+} -result {{wobbl: run has no edge.dat dump} {wobbl: the edge.dat dump of run is garbled: it has no names or no rows} {wobbl: the edge.dat dump of run has no time and v(far) columns (it has time v(pad))} {wobbl: the edge.dat dump of run is garbled: row 2 has the field '1.229O1209e-09'} {wobbl: the edge.dat dump of run is garbled: row 2 has 1 fields, not 2} {wobbl: the edge.dat dump of run is garbled: its time does not increase at row 2} {wobbl: the edge.dat dump of run holds 1 rows}}
+
+test proof-scale {the loads are scaled by R_fixture over 50 ohm: 1 at 50 ohm, 10 at 500 ohm} -body {
+    list [wobbl::proof::scale [dict create a [prooftest::fixture_model a {50 50 50}] b [prooftest::fixture_model b {50.0}]]] \
+        [wobbl::proof::scale [dict create a [prooftest::fixture_model a {500 500 500}]]]
+} -result {1.0 10.0}
+
+test proof-scale-refuses {two fixture resistances, a model with no waveforms or no model fails} -body {
+    list [testing::error_of {wobbl::proof::scale [dict create a [prooftest::fixture_model a {50 50}] b [prooftest::fixture_model b {50 500}]]}] \
+        [testing::error_of {wobbl::proof::scale [dict create a [prooftest::fixture_model a {50 50.001}]]}] \
+        [testing::error_of {wobbl::proof::scale [dict create a [prooftest::fixture_model a {50}] b {name b waveforms {}}]}] \
+        [testing::error_of {wobbl::proof::scale [dict create b {name b tables {}}]}] \
+        [testing::error_of {wobbl::proof::scale [dict create a [prooftest::fixture_model a {0}]]}] \
+        [testing::error_of {wobbl::proof::scale {}}]
+} -result {{wobbl: the waveforms give two fixture resistances, 50 ohm (model a) and 500 ohm (model b); the unseen loads take one scale} {wobbl: the waveforms give two fixture resistances, 50 ohm (model a) and 50.001 ohm (model a); the unseen loads take one scale} {wobbl: model b has no waveforms, so the edge proof cannot be run on it} {wobbl: model b has no waveforms, so the edge proof cannot be run on it} {wobbl: model a has a waveform without a positive R_fixture} {wobbl: the file holds no [Model] to scale the unseen loads by}}
+
+test proof-loads {each load's far node, line delay and window, and its resistors at scale 1} -body {
+    lmap load [wobbl::proof::loads 1.0] {
+        set resistors {}
+        foreach element [prooftest::elements [dict get $load lines]] {
+            if {[string match r* [lindex $element 0]]} {
+                lappend resistors [lindex $element 3]
+            }
+        }
+        list [dict get $load name] [dict get $load far] [dict get $load line_delay] [dict get $load window] $resistors
+    }
+} -result {{termination_1v2 pad 0 10e-9 100} {series_line_5pf line5_far 0.5e-9 40e-9 33} {shunt_20pf pad 0 40e-9 25} {series_line_10pf line10_far 0.5e-9 40e-9 43} {shunt_10pf pad 0 40e-9 {}} {line_end_half end_far 0.5e-9 40e-9 50}}
+
+test proof-loads-scale {a scale of 10 multiplies every resistance and nothing else} -body {
+    set problems {}
+    set resistors 0
+    foreach plain [wobbl::proof::loads 1.0] scaled [wobbl::proof::loads 10.0] {
+        foreach key {name far line_delay window} {
+            if {[dict get $plain $key] ne [dict get $scaled $key]} {
+                lappend problems "[dict get $plain name]: $key changes"
+            }
+        }
+        set before [prooftest::elements [dict get $plain lines]]
+        set after [prooftest::elements [dict get $scaled lines]]
+        if {[llength $before] != [llength $after]} {
+            lappend problems "[dict get $plain name]: [llength $after] lines, not [llength $before]"
+            continue
+        }
+        foreach one $before other $after {
+            if {[string match r* [lindex $one 0]]} {
+                incr resistors
+                set want [lreplace $one 3 3 [expr {10 * [lindex $one 3]}]]
+                if {[lrange $other 0 2] ne [lrange $one 0 2] || [lindex $other 3] != [lindex $want 3] || [llength $other] != 4} {
+                    lappend problems "[dict get $plain name]: '$other' for '$one'"
+                }
+            } elseif {$other ne $one} {
+                lappend problems "[dict get $plain name]: '$other' for '$one'"
+            }
+        }
+    }
+    list $resistors $problems
+} -result {5 {}}
+
+test proof-loads-refuses {a scale that is not a positive number fails} -body {
+    lmap scale {0 -1 ten} {testing::error_of [list wobbl::proof::loads $scale]}
+} -result {{wobbl: the load scale must be a positive number, not 0} {wobbl: the load scale must be a positive number, not -1} {wobbl: the load scale must be a positive number, not ten}}
+
+# a behavioural model of straight tables and three fixtures per edge, every column apart
+proc ::prooftest::playback_model {} {
+    set model [dict create name synthetic type 3-state \
+        ccomp {typ 1.5e-12 min 1.4e-12 max 1.6e-12} voltage_range {typ 3.3 min 3.0 max 3.6}]
+    foreach {table axis values} {
+        pulldown {-3.6 0 7.2} {-0.072 0 0.144}
+        pullup {-4.2 0 7.2} {0.084 0 -0.144}
+        gnd_clamp {-3.6 0 7.2} {-0.01 0 0}
+        power_clamp {-4.2 0 7.2} {0.01 0 0}
+    } {
+        dict set model tables $table axis $axis
+        foreach column {typ min max} factor {1.0 0.8 1.2} {
+            dict set model tables $table $column [lmap value $values {expr {$value * $factor}}]
+        }
+    }
+    # settle from 30% of the fixture voltage when low to 70% of Vcc plus 30% of it when high
+    set waveforms {}
+    foreach sense {rise fall} {
+        foreach share {0 1 0.5} {
+            set waveform [dict create sense $sense r_fixture 50 axis {0 0.5e-9 1e-9 9.8e-9}]
+            foreach column {typ min max} vcc {3.3 3.0 3.6} {
+                set low [expr {0.3 * $share * $vcc}]
+                set high [expr {(0.7 + 0.3 * $share) * $vcc}]
+                lassign [expr {$sense eq "rise" ? [list $low $high] : [list $high $low]}] from to
+                dict set waveform v_fixture $column [expr {$share * $vcc}]
+                dict set waveform $column [list $from [expr {($from + $to) / 2}] $to $to]
+            }
+            lappend waveforms $waveform
+        }
+    }
+    dict set model waveforms $waveforms
+    return $model
+}
+
+test proof-decks {the netlist and playback decks of each load place the same lines, and the playback runs in ngspice} -body {
+    set model [prooftest::playback_model]
+    set problems {}
+    set jobs {}
+    set loads [wobbl::proof::loads 1.0]
+    foreach load $loads {
+        set lines [split [dict get $load lines] \n]
+        set vector "wrdata edge.dat v([dict get $load far])"
+        set netlist [wobbl::proof::netlist_job "proof test netlist" $load "vc2p c2p 0 0" /tmp/header.sp \
+            /tmp/netlist.spi "xdut pad sg13g2_IOPadTriOut16mA"]
+        foreach sense {rise fall} {
+            foreach method $wobbl::proof::methods {
+                set label "proof test [dict get $load name] $sense $method"
+                set job [wobbl::proof::playback_job $label $load $sense $model typ $method]
+                lappend jobs $job
+                foreach {side text} [list netlist [dict get $netlist deck] playback [dict get $job deck]] {
+                    set deck_lines [lmap line [split $text \n] {string trim $line}]
+                    foreach line $lines {
+                        if {[llength [lsearch -all -exact $deck_lines $line]] != 1} {
+                            lappend problems "[dict get $load name] $side: '$line' is not placed once"
+                        }
+                    }
+                    set tran [lsearch -inline -regexp $deck_lines {^\.tran }]
+                    if {$vector ni $deck_lines || [llength $tran] != 3
+                            || abs([wobbl::deck::seconds [lindex $tran 1]] - 10e-12) > 1e-18
+                            || abs([wobbl::deck::seconds [lindex $tran 2]] - [dict get $load window]) > 1e-15} {
+                        lappend problems "[dict get $load name] $side: no '$vector' or no .tran of 10 ps to the window"
+                    }
+                }
+                if {"xpb pad iovdd iovss iovss iovdd wobbl_synthetic" ni [split [dict get $job deck] \n]} {
+                    lappend problems "$label: no playback instance"
+                }
+            }
+        }
+    }
+    set results [wobbl::runner::run $jobs [testing::temp_dir proof_decks]]
+    foreach job $jobs result $results load [concat {*}[lmap load $loads {lrepeat 4 $load}]] {
+        lassign [wobbl::proof::far_end $result [dict get $load far]] times values
+        puts [format "  %s: %.4f V to %.4f V in %d samples" [dict get $job label] [lindex $values 0] [lindex $values end] [llength $times]]
+        if {abs([lindex $times end] - [dict get $load window]) > 1e-15} {
+            lappend problems "[dict get $job label]: ends at [lindex $times end] s"
+        }
+    }
+    set problems
+} -result {}
+
+test proof-level-shift {a 1% level move shifts t50 by 10 ps on a straight ramp and past a 500 ps plateau on a plateau} -body {
+    set times {}
+    set ramp {}
+    set plateau {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 10e-12}]
+        lappend times $t
+        # 0 V to 2 V in 1 ns from 1 ns
+        lappend ramp [expr {min(2.0, max(0.0, 2.0 * ($t - 1e-9) / 1e-9))}]
+        # the same ramp held at 1.01 V from 1.505 ns to 2.005 ns, then on at its own slope, so
+        # that 50% (1.00 V) is crossed at 1.500 ns and 51% (1.02 V) at 2.010 ns
+        set shifted [expr {$t < 1.505e-9 ? $t : ($t < 2.005e-9 ? 1.505e-9 : $t - 0.5e-9)}]
+        lappend plateau [expr {min(2.0, max(0.0, 2.0 * ($shifted - 1e-9) / 1e-9))}]
+    }
+    set levels [wobbl::proof::levels $times $ramp]
+    list [format %.2f [expr {[wobbl::proof::level_shift $times $ramp $levels] * 1e12}]] \
+        [format %.2f [expr {[wobbl::proof::level_shift $times $plateau [wobbl::proof::levels $times $plateau]] * 1e12}]]
+} -result {10.00 510.00}
+
+test proof-edge-limit {the candidate V-t tables meet the 5% edge limit at typ on the worst two unseen loads} -body {
+    testing::flow_outputs
+    set folder [testing::temp_dir proof_edge_limit]
+    set corner [wobbl::corner typ]
+    set header [wobbl::write_text [file join $folder header.spice] [join [list \
+        [wobbl::kit::model_lines $corner] ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" ".param vddio=[dict get $corner iovdd]"] \n]\n]
+    set netlist [dict get [wobbl::kit::paths] spice]
+    set cases {termination_1v2 rise line_end_half fall}
+    set jobs {}
+    set keys {}
+    foreach cell {sg13g2_IOPadInOut30mA sg13g2_IOPadTriOut16mA} {
+        set pad [wobbl::pad $cell]
+        set models [wobbl::ibis::parse [wobbl::build vt [string tolower $cell].ibs]]
+        set loads [dict create]
+        foreach load [wobbl::proof::loads [wobbl::proof::scale $models]] {
+            dict set loads [dict get $load name] $load
+        }
+        foreach {name sense} $cases {
+            set load [dict get $loads $name]
+            lappend jobs [wobbl::proof::netlist_job "proof limit $cell $name $sense netlist" $load \
+                [wobbl::vt::edge_inputs $pad {vdd {vdd}} $sense] $header $netlist [wobbl::deck::dut $pad]]
+            dict for {model_name model} $models {
+                lappend jobs [wobbl::proof::playback_job "proof limit $cell $name $sense playback" $load \
+                    $sense $model typ least_squares]
+            }
+            lappend keys [list $cell $name $sense [dict get $load far] [dict get $load line_delay]]
+        }
+    }
+    set results [wobbl::runner::run $jobs [file join $folder runs]]
+    set misses {}
+    foreach key $keys {netlist playback} $results {
+        lassign $key cell name sense far line_delay
+        set found [wobbl::proof::compare [wobbl::proof::far_end $netlist $far] \
+            [wobbl::proof::far_end $playback $far] $line_delay]
+        puts [format "  %s %s %s: delay %.2f%%, 20%% to 80%% %.2f%%" $cell $name $sense \
+            [dict get $found delay_error] [dict get $found slew_error]]
+        foreach figure {delay_error slew_error} {
+            if {[dict get $found $figure] > 5.0} {
+                lappend misses [format "%s %s %s %s %.2f%%" $cell $name $sense $figure [dict get $found $figure]]
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test proof-crossing-sense {the proof takes each level in the edge's own sense, so an inverted playback has no crossing} -body {
+    set times {}
+    set rising {}
+    set falling {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend times [expr {$i * 100e-12}]
+        lappend rising [expr {$i < 20 ? 0.0 : ($i < 30 ? 0.33 * ($i - 20) : 3.3)}]
+        lappend falling [expr {$i < 20 ? 3.3 : ($i < 30 ? 3.3 - 0.33 * ($i - 20) : 0.0)}]
+    }
+    set levels [wobbl::proof::levels $times $rising]
+    testing::error_of {wobbl::proof::timing playback $times $falling $levels}
+} -result {wobbl: the playback far end never crosses its 20% level of 0.6600 V}
