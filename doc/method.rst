@@ -9,8 +9,9 @@ first two cells, sg13g2_IOPadInOut30mA and sg13g2_IOPadTriOut16mA.
 The figures below come from the default flow (``make flow``) and from
 ``signoff run signoff/wobbl.toml``, both run on 2026-12-20 with ngspice-45. The
 I-V, C_comp and receiver figures were first made on commit b5ca30a and are
-unchanged since. The V-t figures and the edge proof were made on the tree of the
-commit that adds them to this page.
+unchanged since. The V-t figures and the edge proof were made on the tree of
+commit 73d6393, by ``signoff run`` in this folder and again by ``.ci/run`` in a
+clean clone, which printed the same figures.
 
 Corners
 -------
@@ -268,8 +269,8 @@ of them exactly.
 
 Both solves were run on the unseen loads of the edge proof at all three
 corners by the edge bench (``bench/edges.tcl``) outside signoff on 2026-12-20,
-with signoff's corner headers and the kit netlist, on the tree of the commit
-that adds this section. ``signoff run`` prints the least-squares figures in
+with signoff's corner headers and the kit netlist, on the tree of commit
+73d6393. ``signoff run`` prints the least-squares figures in
 rows that gate nothing and the two-fixture ones as bench notes.
 Each figure is the worst over the six loads of the edge proof and both edges,
 in percent.
