@@ -277,7 +277,7 @@ test vt-far-edge-unsettled {a far end still 1.1 mV off in the last tenth of its 
         lappend values [expr {$i < 20 ? 0.0 : ($i < 95 ? 3.3 : 3.3 - 0.0011)}]
     }
     testing::error_of {wobbl::vt::far_edge $times $values}
-} -match glob -result {wobbl: the edge has not settled within 1 mV*}
+} -match glob -result {wobbl: the netlist far end: the edge has not settled within 1 mV*}
 
 test vt-flow-waveforms {the flow's waveforms share one time column from 0 to 9.8 ns in at most 100 rows} -body {
     testing::flow_outputs

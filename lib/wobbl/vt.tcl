@@ -258,19 +258,13 @@ proc ::wobbl::vt::sstl_load {} {
     return "rseries pad line 43\ntline line 0 far 0 z0=50 td=0.5n\ncload far 0 10p"
 }
 
-# delay from the c2p 50% point and the 20% to 80% time of a far-end edge
+# delay from the c2p 50% point and the 20% to 80% time of a far-end edge,
+# measured as the edge proof measures the netlist
 proc ::wobbl::vt::far_edge {times values} {
-    variable edge_start
-    variable edge_time
-    settled $times $values
-    set initial [lindex $values 0]
-    set final [lindex $values end]
-    set swing [expr {$final - $initial}]
-    set t20 [crossing $times $values [expr {$initial + 0.2 * $swing}]]
-    set t50 [crossing $times $values [expr {$initial + 0.5 * $swing}]]
-    set t80 [crossing $times $values [expr {$initial + 0.8 * $swing}]]
-    return [dict create delay [expr {$t50 - $edge_start - $edge_time / 2.0}] \
-        transition [expr {abs($t80 - $t20)}] initial $initial final $final]
+    set levels [::wobbl::proof::levels $times $values]
+    set timing [::wobbl::proof::timing netlist $times $values $levels]
+    return [dict create delay [dict get $timing delay] transition [dict get $timing transition] \
+        initial [dict get $levels initial] final [dict get $levels final]]
 }
 
 # the samples of a dump from the start of the c2p ramp, times in whole femtoseconds
