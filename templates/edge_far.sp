@@ -16,6 +16,6 @@
 run
 set wr_singlescale
 set wr_vecnames
-wrdata edge.dat v(pad) v(far)
+wrdata edge.dat v(pad) v(@FAR@)
 .endc
 .end

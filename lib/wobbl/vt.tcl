@@ -253,9 +253,10 @@ proc ::wobbl::vt::fixtures {corner resistance} {
         half [list "rfixture pad fixture $resistance\nvfixture fixture 0 $half" $half]]
 }
 
-# the load of the SSTL noise reference: 43 ohm series, 0.5 ns of 50 ohm line, 10 pF
+# the load of the SSTL noise reference, the same as the edge proof's: 43 ohm
+# series, 0.5 ns of 50 ohm line, 10 pF
 proc ::wobbl::vt::sstl_load {} {
-    return "rseries pad line 43\ntline line 0 far 0 z0=50 td=0.5n\ncload far 0 10p"
+    return [::wobbl::proof::series_line 10 43]
 }
 
 # delay from the c2p 50% point and the 20% to 80% time of a far-end edge,
@@ -310,7 +311,8 @@ proc ::wobbl::measure_vt {cell} {
             set label "$cell $name vt-$sense-sstl"
             lappend jobs [dict create label $label kind tran dumps edge.dat \
                 deck [deck::fill edge_far $corner [dict create TITLE $label \
-                    INPUTS [vt::edge_inputs $pad $corner $sense] LOAD [vt::sstl_load] \
+                    INPUTS [vt::edge_inputs $pad $corner $sense] \
+                    LOAD [dict get [vt::sstl_load] lines] FAR [dict get [vt::sstl_load] far] \
                     DUT [deck::dut $pad] STEP $vt::step STOP $vt::sstl_window]]]
             lappend keys [list sstl $column $sense]
         }
