@@ -15,6 +15,33 @@ proc setting {name} {
     return $::env($name)
 }
 
+# the kind of a cell from its SPICE pins
+proc cell_kind {pins} {
+    if {"pad" ni $pins} {
+        error "the pins [join $pins {, }] hold no pad"
+    }
+    if {"c2p_en" in $pins} {
+        return [expr {"p2c" in $pins ? "bidirectional" : "three-state"}]
+    }
+    if {"c2p" in $pins} {
+        return output
+    }
+    if {"p2c" ni $pins} {
+        error "the pins [join $pins {, }] hold neither c2p nor p2c"
+    }
+    return input
+}
+
+# the states of a kind of cell: driven low and high, and undriven (off)
+proc kind_states {kind} {
+    switch -- $kind {
+        three-state - bidirectional {return {low high off}}
+        output {return {low high}}
+        input {return {off}}
+    }
+    error "no states are known for the kind $kind"
+}
+
 # the cell, the corner and signoff's files; sets the variables of the bench
 proc bench_setup {argv} {
     uplevel #0 {
@@ -34,6 +61,12 @@ proc bench_setup {argv} {
         if {[catch {set pins [dict get [wobbl::kit::read_spice $netlist] $cell]} message]} {
             bench_fail "$netlist gives no subcircuit $cell: $message"
         }
+        if {[catch {
+            set kind [cell_kind $pins]
+            set states [kind_states $kind]
+        } message]} {
+            bench_fail "$cell: $message"
+        }
         set three_state [expr {"c2p_en" in $pins}]
         set dut "xdut"
         foreach pin $pins {
@@ -42,7 +75,7 @@ proc bench_setup {argv} {
         append dut " $cell"
 
         # the characterisation's own inputs, at the supply parameter of signoff's header
-        set pad [dict create cell $cell three_state $three_state]
+        set pad [dict create cell $cell kind $kind three_state $three_state states $states pins $pins]
         set supply {vdd {vdd}}
     }
 }

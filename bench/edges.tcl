@@ -5,6 +5,9 @@ set bench_name edges
 source [file join [file dirname [info script]] common.tcl]
 
 bench_setup $argv
+if {$kind eq "input"} {
+    bench_fail "$cell is an input cell, which has no edges to prove"
+}
 set candidate [file join build vt [string tolower $cell].ibs]
 if {![file exists $candidate]} {
     bench_fail "$candidate has not been built"
@@ -17,6 +20,7 @@ if {[catch {
     # edges into the unseen loads: the netlist, and every model of the candidate
     # with its V-t tables by both solves
     set candidates [wobbl::ibis::parse $candidate]
+    set suffixes [wobbl::playback::suffixes $candidates]
     set loads [wobbl::proof::loads [wobbl::proof::scale $candidates]]
     foreach load $loads {
         set load_name [dict get $load name]
@@ -68,18 +72,54 @@ if {[catch {
             }
         }
     }
-    # the worst of each solve; the least-squares one is the figure
-    set worst [dict create]
-    foreach method $wobbl::proof::methods {
-        foreach figure {delay_error slew_error} {
-            set found [wobbl::proof::worst [dict get $records $method] $figure]
-            dict set worst $method $figure [dict get $found $figure]
-            puts [format "note: %s, %s, worst %s %.4f%% on model %s, %s %s" $column $method \
-                $figure [dict get $found $figure] [dict get $found model] [dict get $found load] [dict get $found sense]]
+    # the worst of each solve and model; the least-squares one is the figure
+    set figures {}
+    dict for {name model} $candidates {
+        foreach method $wobbl::proof::methods {
+            set own {}
+            foreach record [dict get $records $method] {
+                if {[dict get $record model] eq $name} {
+                    lappend own $record
+                }
+            }
+            foreach figure {delay_error slew_error} {
+                set found [wobbl::proof::worst $own $figure]
+                puts [format "note: %s, %s, worst %s %.4f%% on model %s, %s %s" $column $method \
+                    $figure [dict get $found $figure] $name [dict get $found load] [dict get $found sense]]
+                if {$method eq "least_squares"} {
+                    set label [dict get {delay_error vt_delay_error_pct slew_error vt_slew_error_pct} $figure]
+                    lappend figures [format "%s%s = %.4f" $label [dict get $suffixes $name] [dict get $found $figure]]
+                }
+            }
+        }
+    }
+
+    # the split model against the combined one on every load and edge
+    set paired [dict create]
+    dict for {name suffix} $suffixes {
+        if {$suffix in {_split _combined}} {
+            dict set paired $suffix $name
+        }
+    }
+    if {[dict size $paired] == 2} {
+        set split [dict get $paired _split]
+        set combined [dict get $paired _combined]
+        foreach method $wobbl::proof::methods {
+            set gaps [wobbl::proof::model_gaps [dict get $records $method] $split $combined]
+            foreach gap $gaps {
+                puts [format "note: %s, %s, %s %s: %s less %s, delay %+.2f ps, 20%% to 80%% time %+.2f ps" \
+                    $column $method [dict get $gap load] [dict get $gap sense] $combined $split \
+                    [expr {[dict get $gap delay] * 1e12}] [expr {[dict get $gap transition] * 1e12}]]
+            }
+            foreach figure {delay_gap transition_gap} label {delay {20% to 80% time}} {
+                set found [wobbl::proof::worst $gaps $figure]
+                puts [format "note: %s, %s, largest %s difference of %s and %s: %.2f ps, %s %s" $column $method \
+                    $label $combined $split [expr {[dict get $found $figure] * 1e12}] \
+                    [dict get $found load] [dict get $found sense]]
+            }
         }
     }
 } message]} {
     bench_fail $message
 }
-puts [format "vt_delay_error_pct = %.4f" [dict get $worst least_squares delay_error]]
-puts [format "vt_slew_error_pct = %.4f" [dict get $worst least_squares slew_error]]
+puts [join $figures \n]

@@ -4,28 +4,17 @@
 set bench_name playback
 source [file join [file dirname [info script]] common.tcl]
 
-# read a DC dump by millivolt: the current into the pad and through each I/O rail source
-proc curves {result} {
-    set dump [dict get $result dumps iv.dat]
-    set columns [dict create]
-    foreach {quantity vector} {pad i(vpad) iovdd i(viovdd) iovss i(viovss)} {
-        set column [lsearch -exact [dict get $dump names] $vector]
-        if {$column < 1} {
-            bench_fail "no $vector column in [dict get $result dir]"
-        }
-        dict set columns $quantity $column
+# the corner's VDD: signoff's SIGNOFF_VDD, or the vdd parameter of its header
+proc corner_vdd {header} {
+    if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
+        return $::env(SIGNOFF_VDD)
     }
-    set points [dict create]
-    foreach row [dict get $dump rows] {
-        set mv [expr {round([lindex $row 0] * 1000)}]
-        if {abs([lindex $row 0] * 1000 - $mv) > 0.01 || $mv % 5} {
-            bench_fail "sweep point [lindex $row 0] V is off the 5 mV grid in [dict get $result dir]"
+    foreach line [split [wobbl::read_text $header] \n] {
+        if {[regexp -nocase {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $line -> value]} {
+            return $value
         }
-        dict set points pad $mv [expr {-[lindex $row [dict get $columns pad]]}]
-        dict set points iovdd $mv [lindex $row [dict get $columns iovdd]]
-        dict set points iovss $mv [lindex $row [dict get $columns iovss]]
     }
-    return $points
+    bench_fail "SIGNOFF_VDD is not set and $header gives no .param vdd"
 }
 
 bench_setup $argv
@@ -37,16 +26,38 @@ if {![file exists $path]} {
 
 if {[catch {
     set models [wobbl::ibis::parse $path]
-    set states [expr {$three_state ? {low high off} : {low high}}]
+    if {[dict size $models] == 0} {
+        bench_fail "$path holds no \[Model\]"
+    }
+    set suffixes [wobbl::playback::suffixes $models]
+    set type [dict get $wobbl::pad::model_types $kind]
+    set receivers {}
+    dict for {name model} $models {
+        if {![dict exists $model type] || ![string equal -nocase [dict get $model type] $type]} {
+            bench_fail "model $name is not of Model_type $type, which the $kind cell $cell needs"
+        }
+        if {[dict exists $model vinl] || [dict exists $model vinh]} {
+            lappend receivers $name
+        }
+    }
+
+    # the netlist's off state also records the receiver where a model has thresholds
+    if {[llength $receivers] && ("off" ni $states || "p2c" ni $pins)} {
+        bench_fail "model [lindex $receivers 0] gives Vinl or Vinh, and $cell has no undriven state with p2c"
+    }
     set sweep {START -3.6 STOP 7.2 STEP 0.005}
     set jobs {}
     set keys {}
     foreach state $states {
         set inputs [wobbl::iv::state_inputs $pad $supply $state]
         set label "$cell $column netlist-$state"
+        set vectors "i(vpad) i(viovdd) i(viovss)"
+        if {$state eq "off" && [llength $receivers]} {
+            append vectors " v(p2c)"
+        }
         lappend jobs [dict create label $label kind dc dumps iv.dat deck [wobbl::deck::fill bench_iv {} \
             [dict merge $sweep [dict create TITLE $label HEADER $header NETLIST_FILE $netlist \
-                INPUTS $inputs DUT $dut]]]]
+                INPUTS $inputs DUT $dut VECTORS $vectors]]]]
         lappend keys [list netlist $state]
     }
     set drive {low {0 1} high {1 0} off {0 0}}
@@ -65,23 +76,27 @@ if {[catch {
             lappend keys [list $name $state]
         }
     }
+
     # edges into the [Ramp] load: rising to IOVSS, falling to IOVDD
-    set r_load ""
-    dict for {name model} $models {
-        if {[dict exists $model r_load]} {
-            set r_load [dict get $model r_load]
+    set driven [expr {$kind ne "input"}]
+    if {$driven} {
+        set r_load ""
+        dict for {name model} $models {
+            if {[dict exists $model r_load]} {
+                set r_load [dict get $model r_load]
+            }
         }
-    }
-    if {$r_load eq ""} {
-        bench_fail "$path gives no R_load for its \[Ramp\]"
-    }
-    foreach {sense rail} {rise iovss fall iovdd} {
-        set label "$cell $column netlist-ramp-$sense"
-        set inputs [wobbl::vt::edge_inputs $pad $supply $sense]
-        lappend jobs [dict create label $label kind tran dumps edge.dat deck [wobbl::deck::fill bench_edge {} \
-            [dict create TITLE $label HEADER $header NETLIST_FILE $netlist INPUTS $inputs \
-                LOAD "rload pad $rail $r_load" DUT $dut STEP $wobbl::vt::step STOP $window VECTORS v(pad)]]]
-        lappend keys [list ramp $sense]
+        if {$r_load eq ""} {
+            bench_fail "$path gives no R_load for its \[Ramp\]"
+        }
+        foreach {sense rail} {rise iovss fall iovdd} {
+            set label "$cell $column netlist-ramp-$sense"
+            set inputs [wobbl::vt::edge_inputs $pad $supply $sense]
+            lappend jobs [dict create label $label kind tran dumps edge.dat deck [wobbl::deck::fill bench_edge {} \
+                [dict create TITLE $label HEADER $header NETLIST_FILE $netlist INPUTS $inputs \
+                    LOAD "rload pad $rail $r_load" DUT $dut STEP $wobbl::vt::step STOP $window VECTORS v(pad)]]]
+            lappend keys [list ramp $sense]
+        }
     }
 
     set results [wobbl::runner::run $jobs [file join $folder runs]]
@@ -92,35 +107,32 @@ if {[catch {
             set rows [dict get $result dumps edge.dat rows]
             dict set ramps [lindex $key 1] [wobbl::vt::ramp [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]]
         } else {
-            dict set curves {*}$key [curves $result]
+            set receiver [expr {$key eq {netlist off} && [llength $receivers]}]
+            dict set curves {*}$key [wobbl::playback::read_curves $result $receiver]
         }
     }
     # the rail comparison holds only where the pad current returns through IOVDD and IOVSS
-    wobbl::playback::check_returns [dict get $curves netlist]
+    wobbl::playback::check_returns [dict map {state sweeps} [dict get $curves netlist] {dict remove $sweeps p2c}]
 
     # pad and rail currents, each of the state's pad current peak inside the rails
-    set worst [dict create error -1.0]
+    set figures {}
     dict for {name model} $models {
-        set points [wobbl::playback::test_points $model $vcc]
-        set reference [dict map {state sweeps} [dict get $curves netlist] {dict get $sweeps pad}]
-        foreach quantity {pad iovdd iovss} {
-            set netlist_side [dict map {state sweeps} [dict get $curves netlist] {dict get $sweeps $quantity}]
-            set played_side [dict map {state sweeps} [dict get $curves $name] {dict get $sweeps $quantity}]
-            set found [wobbl::playback::iv_error $points $netlist_side $played_side $vcc $reference]
-            puts [format "note: model %s, %s, %s current: worst %.3f%% in the %s state at %.3f V (playback %.4f mA, netlist %.4f mA, of %.3f mA)" \
-                $name $column $quantity [dict get $found error] [dict get $found state] [expr {[dict get $found mv] / 1000.0}] \
-                [expr {[dict get $found playback] * 1e3}] [expr {[dict get $found netlist] * 1e3}] \
-                [expr {[dict get $found divisor] * 1e3}]]
-            if {[dict get $found error] > [dict get $worst error]} {
-                set worst $found
-            }
-        }
+        set points [wobbl::playback::test_points $model $vcc $states]
+        set judged [wobbl::playback::judge $name $points [dict get $curves netlist] [dict get $curves $name] $vcc]
+        puts [join [wobbl::playback::judge_lines $name $column $judged] \n]
         puts "note: model $name compared at [join [lmap {state list} $points {string cat [llength $list] " " $state}] {, }] points"
+        lappend figures [format "iv_error_pct%s = %.4f" [dict get $suffixes $name] [dict get $judged error error]]
     }
 
     # the file's [Ramp] against the netlist's edges
-    set ramp_worst -1.0
     dict for {name model} $models {
+        if {!$driven} {
+            if {[dict exists $model ramp]} {
+                bench_fail "model $name of the input cell $cell carries a \[Ramp\]"
+            }
+            continue
+        }
+        set ramp_worst -1.0
         foreach sense {rise fall} {
             if {![dict exists $model ramp $column $sense]} {
                 bench_fail "model $name has no $sense ramp in its $column column"
@@ -134,10 +146,27 @@ if {[catch {
                 [dict get $net_ramp dv] [expr {[dict get $net_ramp dt] * 1e12}]]
             set ramp_worst [expr {max($ramp_worst, $dt_error, $dv_error)}]
         }
+        lappend figures [format "ramp_error_pct%s = %.4f" [dict get $suffixes $name] $ramp_worst]
+    }
+
+    # the receiver on the netlist at each model's Vinl and Vinh
+    if {[llength $receivers]} {
+        set vdd [corner_vdd $header]
+        set levels [dict get $curves netlist off p2c]
+        foreach name $receivers {
+            set found [wobbl::playback::vin_figures [dict get $models $name] $levels $vdd]
+            foreach key {vinl vinh} {
+                set at [dict get $found $key]
+                puts [format "note: model %s, %s, p2c at %s %.3f V: %.4f V of VDD %s V (%.4f%%); the netlist's\
+                    %s%% crossing is at %.4f V" $name $column [string totitle $key] [expr {[dict get $at mv] / 1000.0}] \
+                    [dict get $at p2c] $vdd [dict get $at pct] [expr {$key eq "vinl" ? 10 : 90}] \
+                    [expr {[dict get $at crossing] / 1000.0}]]
+                lappend figures [format "%s_gap_mv%s = %.4f" $key [dict get $suffixes $name] [dict get $at gap]]
+            }
+        }
     }
 
 } message]} {
     bench_fail $message
 }
-puts [format "iv_error_pct = %.4f" [dict get $worst error]]
-puts [format "ramp_error_pct = %.4f" $ramp_worst]
+puts [join $figures \n]

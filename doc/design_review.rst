@@ -144,10 +144,11 @@ ends with its resolution.
    * - 1
      - Output-only files hold two models, but the bench would judge one.
      - medium
-     - Fixed in the bench, which plays back every ``[Model]`` of the file and
-       reports the worst. Applying the I-V faults to each of two models waits
-       for the output-only cells.
-     - signoff run; ``signoff/pending`` ``iv:output_only_split``.
+     - Fixed: the bench plays back every ``[Model]`` of the file and prints
+       each model's figures under its own suffix, each held by its own spec
+       row (``iv_error_out30ma_split``, ``iv_error_out30ma_combined``).
+     - ``playback-suffixes``; signoff run (rows of the three output-only
+       cells).
    * - 2
      - The bidirectional pad is written without Vinl and Vinh.
      - medium
@@ -224,8 +225,9 @@ A fresh reviewer, given the specification, the plan and
    * - R6
      - ``[Ramp]`` of the 4 mA cell has no 50 ohm fixture.
      - low
-     - ``R_load`` is written from the cell's own fixture resistance.
-     - With the 4 mA cell (``ibis:sg13g2_IOPadOut4mA/present``).
+     - ``R_load`` is written from the cell's own fixture resistance (500 ohm
+       on sg13g2_IOPadOut4mA).
+     - signoff run (``spec:ramp_error_out4ma_*``).
    * - R7
      - A separation that does not add back makes the reduction run to its row
        cap with a misleading message.
@@ -236,8 +238,11 @@ A fresh reviewer, given the specification, the plan and
    * - R8
      - Output-only files may pass 50 KB.
      - low
-     - Not built yet: checked when the output-only cells are written.
-     - ``signoff/pending`` ``iv:output_only_split``.
+     - The written output-only files are 16.7 KB to 21.0 KB without V-t
+       tables. With the V-t tables of both models they would pass 50 KB, so a
+       written file carries them in the split model only (43.3 KB to 47.3 KB,
+       printed by the flow and checked when written).
+     - ``ibis-candidate-lines``, ``ibis-waveform-rows``; ``make flow`` output.
    * - R9
      - The 50 ohm fixtures swing less than half the supply on the 16 mA cells.
      - low
@@ -249,8 +254,9 @@ A fresh reviewer, given the specification, the plan and
    * - R10
      - A miss in one model of an output-only file would drop the whole cell.
      - low
-     - Not built yet: figures per model come with the output-only cells.
-     - ``signoff/pending`` ``iv:output_only_split``.
+     - Figures per model, each with its own spec row, so that a model can be
+       left out alone.
+     - ``playback-suffixes``; signoff run.
 
 Second review of the changes
 ----------------------------
@@ -271,17 +277,22 @@ A second fresh reviewer, given the specification, the plan and the updated
      - The combined model of an output-only cell fails the rail comparison by
        construction (656% at typ on sg13g2_IOPadOut30mA).
      - high
-     - Rule written: the combined model is judged on the pad current alone and
-       its rail gap reported. Built with the output-only cells.
-     - ``signoff/pending`` ``iv:output_only_split``.
+     - Built, and narrowed by X2 below: the combined model is judged on the
+       pad current, and on the rail currents where the opposite clamp carries
+       nothing; its rail gap elsewhere is printed.
+     - ``playback-judge-combined``, ``playback-combined-points``; signoff run (``spec:iv_error_*_combined``).
    * - S2
      - The plan's extrapolated clamp split puts 32 mA of driver current into
        the POWER clamp (107% at typ).
      - high
-     - Rule written: the three-stated curve of an output-only cell is the
-       IOVSS current of the high state plus the IOVDD current of the low
-       state. Built with the output-only cells.
-     - ``signoff/pending`` ``iv:output_only_split``.
+     - Built: the three-stated curve of an output-only cell is the IOVSS
+       current of the high state plus the IOVDD current of the low state. It
+       meets the forced-off copy within 0.3 uA at every corner of the three
+       cells; the extrapolation, still computed and reported, misses by up to
+       46 mA (``build/report/split/CELL.txt``, ``doc/method.rst``).
+     - ``output-rail-off``, ``output-extrapolated-off``,
+       ``output-extrapolated-bent``, ``output-sweep-out30``; signoff run
+       (``spec:iv_error_*_split`` on the IOVDD and IOVSS currents).
    * - S3
      - The rail comparison is ill-defined if a deck ties VSS to IOVSS; the
        receiver draws 89.6 uA between the core rails.
@@ -374,20 +385,23 @@ bound of 10%, and worked W1 to W7.
      - With resistances ten times larger for the 4 mA cell, its line loads
        settle only after up to 143 ns, past the 40 ns window.
      - high
-     - Open until the 4 mA cell is built: the window or the load capacitance
-       of that cell must follow its time constant. The settle check fails the
+     - Fixed: the loads of the 4 mA cell have windows of their own (10 ns to
+       200 ns) from settling times measured at the three corners, and decks
+       of 60 ns or more run at reltol 1e-4. The settle check still fails the
        bench rather than passing it.
-     - ``proof-settled``; ``signoff/pending``
-       ``ibis:sg13g2_IOPadOut4mA/present``.
+     - ``proof-settled``, ``proof-loads-windows``, ``proof-reltol``; signoff
+       run (``edges_out4ma``).
    * - V3
      - Adding rows at the worst point alone would need 101 to 109 rows on the
        4 mA cell's 500 ohm fixtures.
      - medium
      - The reduction adds the worst sample of each run past the bound and then
-       prunes every row whose neighbours alone hold the bound, as the I-V
-       reduction does. The 4 mA cell is not built yet.
-     - ``vt-reduce-bound``, ``vt-reduce-rows``; ``signoff/pending``
-       ``ibis:sg13g2_IOPadOut4mA/present``.
+       prunes every row whose neighbours alone hold the bound. On the built
+       4 mA cell one waveform (falling into 500 ohm to IOVDD) still needs 101
+       rows. The candidate keeps it, and the writer refuses a written waveform
+       of more than 100 rows; the miss stands in the cell's waveform row.
+     - ``vt-reduce-rows``, ``vt-reduce-cap-none``, ``ibis-waveform-rows``;
+       ``signoff/pending`` ``ibis:sg13g2_IOPadOut4mA/waveforms``.
    * - V4
      - A 50% level on a reflection plateau (sg13g2_IOPadTriOut16mA at max,
        falling into 43 ohm, line and 10 pF) moves t50 by 208 ps for 2% of
@@ -436,9 +450,11 @@ bound of 10%, and worked W1 to W7.
      - On the 4 mA cell, a 330 ohm or 430 ohm series resistor into the 50 ohm
        line makes a staircase on which a 1% level move hides a 558 ps jump.
      - medium
-     - Open until the 4 mA cell is built: the scaling of the line loads for
-       that cell must be settled then.
-     - ``signoff/pending`` ``ibis:sg13g2_IOPadOut4mA/present``.
+     - The plan's scaling is kept while the V-t figures gate nothing. The
+       next review measured up to 769 ps for 1% of level at min (X4 below);
+       a class bound for these loads must be set before the tables gate.
+     - signoff run (edge bench notes); ``signoff/pending``
+       ``ibis:sg13g2_IOPadOut4mA/waveforms``.
    * - W7
      - Both files carry L_pkg 5.3 nH; the plan's model is die-level.
      - low
@@ -465,3 +481,68 @@ Review of the first landing
      - Open: the die-level ``[Package]`` with zeros, and the 5.3 nH on the
        ring's supply pins, come with the ring study.
      - ``signoff/pending`` ``ibis:package_die_level``.
+
+Review of the output-only and input cells
+-----------------------------------------
+
+A fresh reviewer, given the specification, the plan and the new sections of
+``doc/plan_changes.rst`` only, worked these cases with about 90 short ngspice
+runs before the benches of these cells were finished.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - X1
+     - ``p2c`` at the file's Vinl below 10% of VDD holds only on one side: a
+       Vinl of 0 V, or a negative one, passes too, and so does any Vinh that is
+       too high.
+     - medium
+     - Two-sided gaps: ``vinl_gap_mv`` is the netlist's 10% crossing less
+       Vinl and ``vinh_gap_mv`` Vinh less the 90% crossing, each held between
+       0 and 100 mV at every corner.
+     - ``playback-vin``, ``playback-vin-crossing``; signoff run (``spec:vinl_gap_*``,
+       ``spec:vinh_gap_*``).
+   * - X2
+     - A combined model judged on pad current alone passes with its pulldown
+       returned to IOVDD (272% to 538% IOVSS error inside the rails).
+     - low
+     - The combined model is also judged on IOVDD and IOVSS in the low state
+       up to Vcc and the high state from 0 V, where the opposite clamp carries
+       nothing (gap under 0.003% there); the rest is printed.
+     - ``playback-judge-combined``, ``playback-combined-points``; signoff run.
+   * - X3
+     - Both models' V-t tables take an output-only file past 50 KB, so the
+       tables could never be written.
+     - medium
+     - A written file carries V-t tables in the split model, the selector's
+       default, alone; its size is checked when written and printed while the
+       tables are left out (43.3 KB to 47.3 KB).
+     - ``ibis-candidate-lines``; ``make flow`` output.
+   * - X4
+     - On the 4 mA line loads, 1% of level moves t50 by up to 769 ps at min,
+       4.7% to 5.0% of the delay.
+     - medium
+     - Open: the V-t figures gate nothing while the tables are left out. A
+       class bound with these figures as its reason must be set before they
+       gate.
+     - signoff run (edge bench notes); ``signoff/pending``
+       ``ibis:sg13g2_IOPadOut4mA/waveforms``.
+   * - X5
+     - The 4 mA SSTL recording window of 120 ns leaves the falling edge 5 mV off
+       the rail at min with the pulldown length doubled, so that fault would
+       stop the flow instead of failing on a value.
+     - low
+     - Window of 200 ns for the 4 mA cell.
+     - signoff run (faults ``pulldown_length*``, whose flow records it).
+   * - X6
+     - The change page gave 0.5 nA for the rail-current curve inside the rails;
+       it is 2.2 nA at min.
+     - low
+     - Corrected.
+     - ``output-sweep-out30``.

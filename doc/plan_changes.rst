@@ -219,14 +219,163 @@ Planted faults
 * ``ramp_swapped`` writes the rising and falling ``[Ramp]`` rates swapped and
   must fail ``ramp_error_pct``.
 
-Output-only clamp split
------------------------
+Output-only cells
+-----------------
 
 The plan extrapolates the saturated driver from the last volt inside the rails
 to reverse-engineer the three-stated curve. The driver's current past the rails
-is not saturated (65 mA at 7.2 V where the extrapolation gives 34 mA on
-sg13g2_IOPadOut30mA at typ), so that split would put driver current into the
-POWER clamp. The enabled sweeps already hold the answer: the clamp current is
-the IOVSS current of the high state plus the IOVDD current of the low state.
-The output-only cells will be split that way and compared with the forced-off
-copy.
+is not saturated, so that split puts driver current into the clamps. The
+enabled sweeps already hold the answer: current that enters the pad in the high
+state and leaves through IOVSS, or enters in the low state and leaves through
+IOVDD, passes through a clamp or an off transistor, never through the driving
+transistor. The built design therefore reverse-engineers the three-stated curve
+as the IOVSS current of the high state plus the IOVDD current of the low state.
+
+* A short run on the three output-only cells at the three corners (DC sweeps
+  of -4.2 V to 7.8 V in 10 mV steps) compared both curves with the forced-off
+  copy. The rail-current curve is within 2.2 nA of it inside the rails and
+  0.3 uA outside. The extrapolated curve is off by up to 46 mA at 7.2 V
+  (sg13g2_IOPadOut30mA at max, where the driver gives 47 mA inside the rails),
+  32 mA at typ. The flow computes both, writes the rail-current split, and
+  reports the extrapolation's distance from the forced-off copy.
+* The forced-off copy (``build/kit/sg13g2_io_forced_off.spi``) is made by
+  ``kit.tcl`` from the netlist copy that characterisation reads. In every cell
+  that drives its pad through ``sg13g2_GateLevelUpInv`` (the three output-only
+  cells), that instance is replaced by a source holding ``ngate`` at IOVSS and
+  one holding ``pgate`` at IOVDD. It gives the reference clamp curve and
+  C_comp with the driver off. It is made from the netlist copy, so a planted
+  change to that copy reaches it too.
+* sg13g2_IOPadTriOut16mA contains the same clamp devices as
+  sg13g2_IOPadOut16mA. Its three-stated sweep agrees with the forced-off copy of
+  sg13g2_IOPadOut16mA within 0.5 nA in the same short run.
+* Each output-only file holds two models under a ``[Model Selector]`` named
+  after the cell (``out30ma``): the split model (``out30ma_split``, listed
+  first, so it is the default) and the combined model (``out30ma_combined``).
+  The combined model's pulldown and pullup are the enabled sweeps as they are,
+  and its clamp tables are zero over the whole axis.
+* Both models carry the same C_comp (forced-off copy), ``[Ramp]`` and
+  ``R_load``. When V-t tables are written, only the split model, the default,
+  carries them, because both models' tables would take the file past 50 KB.
+  The writer then checks the size of that file, and while the tables are left
+  out it prints what that size would be. Each model's tables are reduced on their own, under the same
+  bound, against the low and high sweeps (the split model also against its
+  reverse-engineered three-stated curve).
+* The report ``build/report/split/CELL.txt`` gives, per corner, the largest
+  difference between the two models' tables inside the rails (0 V to Vcc) and
+  outside, the distance of the rail-current and the extrapolated curves from
+  the forced-off copy, and for sg13g2_IOPadOut16mA the distance of the
+  forced-off copy from the three-stated sweep of sg13g2_IOPadTriOut16mA. The
+  edge bench gives the playback differences on the unseen loads.
+
+Benches of output-only and input cells
+--------------------------------------
+
+* The playback bench runs once per cell and corner and judges every model of
+  the file. A file with a ``[Model Selector]`` prints its figures per model,
+  with the model's part of the name as a suffix (``iv_error_pct_split``,
+  ``iv_error_pct_combined``, ``ramp_error_pct_split``,
+  ``ramp_error_pct_combined``), and each figure has its own spec row. A file
+  with one model prints the plain names, as before.
+* The output-only cells have no three-stated state, so their bench compares
+  the low and high states. The split model is judged on the pad, IOVDD and
+  IOVSS currents. The combined model keeps the clamp current in its pull tables
+  by design, so its rail currents can match only where the opposite clamp
+  carries nothing: the low state up to Vcc and the high state from 0 V. It is
+  judged on the pad current everywhere and on the IOVDD and IOVSS currents on
+  those half-ranges, and its worst rail error outside them is printed as a
+  note (the rail gap).
+* The edge bench prints the candidate V-t figures per model in the same way,
+  as stretch rows, and a note with the largest difference in delay and in 20%
+  to 80% time between the split and the combined model on each unseen load.
+* An Input model (sg13g2_IOPadIn) is judged on its one state, the undriven pad,
+  at the test points of its two clamp tables, on the pad, IOVDD and IOVSS
+  currents (``iv_error_pct``). Its C_comp returns half to each clamp reference.
+* Every model with Vinl and Vinh (sg13g2_IOPadIn and sg13g2_IOPadInOut30mA)
+  is also held to its thresholds on signoff's netlist at every corner. The pad
+  is swept in 5 mV steps with ``p2c`` observed, three-stated where the cell has
+  a driver, and the pad voltages at which ``p2c`` crosses 10% and 90% of VDD
+  are interpolated. ``vinl_gap_mv`` is the 10% crossing less the file's Vinl
+  and ``vinh_gap_mv`` the file's Vinh less the 90% crossing. Each must lie
+  between 0 and 100 mV. A negative gap is a threshold on the wrong side of the
+  receiver, and a gap over 100 mV is a threshold taken from no corner, because
+  the receiver's crossings move by about 60 mV between the kit's corners
+  (0.56 V at min to 0.62 V at max, with no hysteresis and 1.2 mV from 10% to
+  90%).
+
+The 4 mA cell
+-------------
+
+* The fixtures are 500 ohm, with a 10 ns window. In a short run of
+  sg13g2_IOPadOut4mA at the three corners they settle within 1 mV after 1.4 ns
+  to 3.0 ns, and swing 1.11 V (min) to 2.36 V (max) into 500 ohm to IOVSS.
+* The load of the SSTL noise reference stays 43 ohm series, 0.5 ns of line and
+  10 pF, because it is the reference's load. On the 4 mA cell it settles after
+  37 ns to 86 ns (min), and with the pulldown length doubled it is still 5 mV
+  off the rail after 120 ns at min. Its recording window is therefore 200 ns for
+  that cell, set by ``define_pad -load_window``, so that the planted fault is
+  caught on a value and not by a recording that cannot settle. The 16 mA and
+  30 mA output cells settle after 28 ns at most and keep 80 ns.
+* The unseen loads' resistances are ten times larger, as the plan says. The
+  line is no resistor and stays 50 ohm. The windows follow the settling times
+  measured on the kit's netlist at the three corners (in brackets):
+
+  ==================  ===============  ======
+  Load                Settles after    Window
+  ==================  ===============  ======
+  termination_1v2     1.4 to 2.9 ns    10 ns
+  series_line_5pf     60 to 96 ns      120 ns
+  shunt_20pf          15 to 34 ns      60 ns
+  series_line_10pf    96 to 143 ns     200 ns
+  shunt_10pf          16 to 41 ns      60 ns
+  line_end_half       14 to 25 ns      40 ns
+  ==================  ===============  ======
+
+  Only the scales of the 50 ohm and 500 ohm fixtures (1 and 10) have windows;
+  any other scale stops the bench. A netlist far end that has not settled in
+  the last tenth of its window still fails the bench.
+* Decks with a window of 60 ns or more run at a relative tolerance of 1e-4, as
+  the SSTL recording does, because ngspice-45 stops with "Timestep too small"
+  at the end of such windows at the default.
+* The series resistors of 330 ohm and 430 ohm into the 50 ohm line give the
+  far end a staircase, on which a small level error can move t50 by hundreds
+  of picoseconds (up to 769 ps for 1% of level at min, 4.7% to 5.0% of the
+  delay). The bench prints how far t50 moves for 1% of level on every load.
+  The V-t figures of the candidate tables gate nothing while they are left
+  out, so the scaling follows the plan. Before they gate, the 4 mA line loads
+  need a class bound of their own, with these figures as its measured reason.
+
+The input cell
+--------------
+
+sg13g2_IOPadIn has no driver. It is swept in its one state from -4.2 V to
+7.8 V with ``p2c`` observed. Its GND clamp and POWER clamp tables are formed
+from that sweep by the same rule as the three-stated state of the other cells,
+reduced under the same bound, and Vinl and Vinh are picked by the plan's
+worst-corner rule. C_comp comes from the AC run of the undriven pad at Vcc/2,
+checked against the ramp charge. The file holds one ``[Model]`` of type Input,
+with C_comp, Vinl, Vinh and the two clamp tables, and no ``[Ramp]``.
+
+Planted faults of these cells
+-----------------------------
+
+* "Rise and fall V-t swapped on the 30 mA pad" is planted in ``measure_vt``,
+  which labels the rising edges of sg13g2_IOPadOut30mA as falling and the
+  falling as rising. The V-t tables are left out of the written files, so the
+  plan's row for it (the edge delay of the 30 mA pad) gates nothing. The swap
+  reaches the file through ``[Ramp]``, which comes from the same edges, and
+  the fault must fail ``spec:ramp_error_out30ma_split``.
+* "Pulldown transistor length doubled in the netlist copy" is planted a second
+  time, on sg13g2_IOPadOut30mA, with the same patch as on the first cells, and
+  must fail ``spec:iv_error_out30ma_split``. The patch changes the netlist copy,
+  from which the forced-off copy is also made, so every run of that cell is
+  simulated afresh.
+
+Candidate files of output-only cells
+------------------------------------
+
+The candidate files under ``build/vt/``, which the edge bench plays back, carry
+the V-t tables of both models, so that the bench can compare the two models on
+the unseen loads. With both sets of tables they pass 50 KB (66 KB to 78 KB).
+They are never written models, so they are checked for line length only and
+their size is printed. The file that would be written with V-t tables carries
+them in the split model alone, and its size is checked and printed.

@@ -15,6 +15,6 @@ vpad pad 0 0
 dc vpad @START@ @STOP@ @STEP@
 set wr_singlescale
 set wr_vecnames
-wrdata iv.dat i(vpad) i(viovdd) i(viovss)
+wrdata iv.dat @VECTORS@
 .endc
 .end

@@ -234,5 +234,6 @@ test deck-long-window {the 80 ns SSTL deck runs at reltol 1e-4 and no deck sets 
             lappend found $name "sets more than a step and a stop"
         }
     }
-    list $found $::wobbl::vt::sstl_window
+    testing::standard_setup
+    list $found [dict get [wobbl::pad sg13g2_IOPadInOut30mA] load_window]
 } -result {{edge_far 1e-4} 80e-9}

@@ -342,7 +342,8 @@ test ibis-flow-files {the flow's files and their candidates with V-t tables are 
     testing::flow_outputs
     set found {}
     foreach folder {ibis vt} {
-        foreach path [lsort [glob [wobbl::build $folder *.ibs]]] {
+        foreach name {sg13g2_iopadinout30ma.ibs sg13g2_iopadtriout16ma.ibs} {
+            set path [wobbl::build $folder $name]
             set text [wobbl::read_text $path]
             lappend found $folder [expr {[wobbl::ibis::check [file tail $path] $text] < 50000}] \
                 [regexp -all {\[Rising Waveform\]} $text]
@@ -467,3 +468,82 @@ test ibis-waveform-write-refuses {a waveform with NA, a short column, one row or
         [testing::error_of {wobbl::ibis::waveform_lines [dict replace $waveform axis 0 typ 0.5 min 0.5 max 0.5]}] \
         [testing::error_of {wobbl::ibis::waveform_lines [dict replace $waveform sense up]}]
 } -result {{wobbl: the min column of a rise waveform holds 'NA'} {wobbl: the max column of a rise waveform has 2 rows, the time column 5} {wobbl: a rise waveform has fewer than two rows} {wobbl: a waveform is rise or fall, not up}}
+
+# a two-model file under one selector, written and read back
+proc ::ibistest::selector_pair {} {
+    set split [dict merge [dict remove [ibistest::model weak-in-min Output] vinl vinh] \
+        [dict create name out30ma_split selector out30ma description "Clamps in their own tables"]]
+    set combined [dict merge $split [dict create name out30ma_combined description "Clamp current in the pull tables"]]
+    foreach table {gnd_clamp power_clamp} {
+        foreach column {typ min max} {
+            dict set combined tables $table $column [lmap value [dict get $combined tables $table $column] {expr {0.0}}]
+        }
+    }
+    return [list $split $combined]
+}
+
+test ibis-selector {two models go under a [Model Selector] that the pin names, the first as default, and read back} -body {
+    set models [ibistest::selector_pair]
+    set text [wobbl::ibis::file_text sg13g2_IOPadOut30mA $models {}]
+    set path [wobbl::write_text [file join [testing::temp_dir ibis_selector] test.ibs] $text]
+    set parsed [wobbl::ibis::parse $path]
+    list [regexp -line {^pad +pad +out30ma$} $text] [wobbl::ibis::selectors $path] [dict keys $parsed] \
+        [ibistest::compare [lindex $models 1] [dict get $parsed out30ma_combined]] \
+        [ibistest::compare [lindex $models 0] [dict get $parsed out30ma_split]] \
+        [expr {[string first {[Model Selector]} $text] < [string first {[Model]} $text]}]
+} -result {1 {out30ma {out30ma_split out30ma_combined}} {out30ma_split out30ma_combined} {} {} 1}
+
+test ibis-selector-refuses {models naming two selectors, an entry without description or an empty selector fail} -body {
+    lassign [ibistest::selector_pair] split combined
+    set folder [testing::temp_dir ibis_selector_refuses]
+    set bare [wobbl::write_text [file join $folder bare.ibs] "\[Model Selector\] out30ma\nout30ma_split\n\[End\]\n"]
+    set empty [wobbl::write_text [file join $folder empty.ibs] "\[Model Selector\] out30ma\n|\n\[End\]\n"]
+    list [testing::error_of {wobbl::ibis::file_text x [list $split [dict replace $combined selector out16ma]] {}}] \
+        [testing::error_of {wobbl::ibis::selectors $bare}] [testing::error_of {wobbl::ibis::selectors $empty}]
+} -match glob -result {{wobbl: the models of one file must name one selector, out30ma} {wobbl: *bare.ibs line 2: a selector entry is a model name and a description} {wobbl: *empty.ibs: the ?Model Selector? out30ma lists no model}}
+
+test ibis-input-model {an Input model carries its clamps, C_comp, Vinl and Vinh, and no polarity, pull table or ramp} -body {
+    set model [dict remove [ibistest::model weak-in-min Input] ramp r_load]
+    dict set model name in
+    dict set model waveforms {}
+    dict unset model tables pulldown
+    dict unset model tables pullup
+    set text [wobbl::ibis::file_text sg13g2_IOPadIn [list $model] {}]
+    set path [wobbl::write_text [file join [testing::temp_dir ibis_input] test.ibs] $text]
+    set parsed [dict get [wobbl::ibis::parse $path] in]
+    set found {}
+    foreach keyword {Polarity {[Pulldown]} {[Pullup]} {[Ramp]} {[GND Clamp]} {[POWER Clamp]} Vinl} {
+        lappend found [expr {[string first $keyword $text] >= 0}]
+    }
+    list $found [dict get $parsed type] [lsort [dict keys [dict get $parsed tables]]] \
+        [dict get $parsed vinl] [dict get $parsed vinh]
+} -result {{0 0 0 0 1 1 1} Input {gnd_clamp power_clamp} 0.56 0.62}
+
+test ibis-model-tables-refused {an Input model with a pull table, or an output model without one, is not written} -body {
+    set input [dict replace [ibistest::model weak-in-min Input] name in]
+    set output [ibistest::model weak-in-min 3-state]
+    dict unset output tables pullup
+    list [testing::error_of {wobbl::ibis::file_text x [list $input] {}}] \
+        [testing::error_of {wobbl::ibis::file_text x [list $output] {}}]
+} -result {{wobbl: model in is an Input model, which has no pulldown table} {wobbl: model inout30ma has no pullup table}}
+
+test ibis-waveform-rows {a written waveform of 100 rows passes and one of 101 rows fails} -body {
+    set model [ibistest::model weak-in-min 3-state]
+    set found {}
+    foreach rows {100 101} {
+        set waveform [lindex [dict get $model waveforms] 0]
+        set axis {}
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend axis [expr {$row * 1e-10}]
+        }
+        dict set waveform axis $axis
+        lappend found [testing::error_of [list wobbl::ibis::check_rows [list [dict replace $model waveforms [list $waveform]]]]]
+    }
+    set found
+} -result {{no error} {wobbl: a rise waveform of inout30ma has 101 rows, more than the 100 of a written waveform}}
+
+test ibis-candidate-lines {a candidate is held to its line length only; a written file also to 50 KB} -body {
+    set text [ibistest::text_of 60000 80]
+    list [wobbl::ibis::check_lines test.ibs $text] [testing::error_of {wobbl::ibis::check test.ibs $text}] \
+        [testing::error_of {wobbl::ibis::check_lines test.ibs "[string repeat x 80]\n"}]
+} -match glob -result {60000 {wobbl: test.ibs would be 60000 bytes, not under 50000} {wobbl: test.ibs line 1 has 80 characters*}}

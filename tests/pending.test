@@ -64,12 +64,13 @@ test pending-waveforms {V-t tables left out must be listed, and a listed cell mu
         [wobbl::pending::problems $listed $toml sg13g2_iopadinout30ma.ibs {}]
 } -result {{} {{sg13g2_IOPadTriOut16mA is written without V-t tables and not listed as ibis:sg13g2_IOPadTriOut16mA/waveforms}} {{ibis:sg13g2_IOPadTriOut16mA/waveforms is listed, but sg13g2_IOPadTriOut16mA is not written without V-t tables}} {{sg13g2_IOPadTriOut16mA is neither written to models/ibis nor listed as ibis:sg13g2_IOPadTriOut16mA/present} {ibis:sg13g2_IOPadTriOut16mA/waveforms is listed, but sg13g2_IOPadTriOut16mA is not written without V-t tables} {fault pullup_in_pulldown needs sg13g2_IOPadTriOut16mA, whose model is left out}}}
 
-test pending-plain-files {a file without a waveform keyword is plain, one with either keyword is not, a missing one fails} -body {
+test pending-plain-files {an output file without a waveform keyword is plain, one with either keyword or without [Ramp] is not, a missing one fails} -body {
     set folder [testing::temp_dir pending_plain]
     wobbl::write_text [file join $folder a.ibs] "\[Model\] a\n\[Ramp\]\n"
-    wobbl::write_text [file join $folder b.ibs] "\[Model\] b\n\[Falling Waveform\]\n"
-    wobbl::write_text [file join $folder c.ibs] "\[Model\] c\n\[Rising Waveform\]\n"
-    list [wobbl::pending::plain_files [lmap name {a b c} {file join $folder $name.ibs}]] \
+    wobbl::write_text [file join $folder b.ibs] "\[Model\] b\n\[Ramp\]\n\[Falling Waveform\]\n"
+    wobbl::write_text [file join $folder c.ibs] "\[Model\] c\n\[Ramp\]\n\[Rising Waveform\]\n"
+    wobbl::write_text [file join $folder d.ibs] "\[Model\] d\nModel_type Input\n\[GND Clamp\]\n"
+    list [wobbl::pending::plain_files [lmap name {a b c d} {file join $folder $name.ibs}]] \
         [testing::error_of {wobbl::pending::plain_files [list [file join $folder none.ibs]]}]
 } -match glob -result {a.ibs {wobbl: cannot read *none.ibs}}
 

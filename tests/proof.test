@@ -277,11 +277,11 @@ test proof-loads {each load's far node, line delay and window, and its resistors
     }
 } -result {{termination_1v2 pad 0 10e-9 100} {series_line_5pf line5_far 0.5e-9 40e-9 33} {shunt_20pf pad 0 40e-9 25} {series_line_10pf line10_far 0.5e-9 40e-9 43} {shunt_10pf pad 0 40e-9 {}} {line_end_half end_far 0.5e-9 40e-9 50}}
 
-test proof-loads-scale {a scale of 10 multiplies every resistance and nothing else} -body {
+test proof-loads-scale {a scale of 10 multiplies every resistance and changes nothing else but the windows} -body {
     set problems {}
     set resistors 0
     foreach plain [wobbl::proof::loads 1.0] scaled [wobbl::proof::loads 10.0] {
-        foreach key {name far line_delay window} {
+        foreach key {name far line_delay} {
             if {[dict get $plain $key] ne [dict get $scaled $key]} {
                 lappend problems "[dict get $plain name]: $key changes"
             }
@@ -307,9 +307,15 @@ test proof-loads-scale {a scale of 10 multiplies every resistance and nothing el
     list $resistors $problems
 } -result {5 {}}
 
-test proof-loads-refuses {a scale that is not a positive number fails} -body {
-    lmap scale {0 -1 ten} {testing::error_of [list wobbl::proof::loads $scale]}
-} -result {{wobbl: the load scale must be a positive number, not 0} {wobbl: the load scale must be a positive number, not -1} {wobbl: the load scale must be a positive number, not ten}}
+test proof-loads-windows {the 50 ohm loads keep 10 ns and 40 ns; the 500 ohm loads run 10 ns to 200 ns} -body {
+    lmap scale {1 10.0 1.0000000001 9.9999999999} {
+        lmap load [wobbl::proof::loads $scale] {format "%s %g" [dict get $load name] [dict get $load window]}
+    }
+} -result {{{termination_1v2 1e-08} {series_line_5pf 4e-08} {shunt_20pf 4e-08} {series_line_10pf 4e-08} {shunt_10pf 4e-08} {line_end_half 4e-08}} {{termination_1v2 1e-08} {series_line_5pf 1.2e-07} {shunt_20pf 6e-08} {series_line_10pf 2e-07} {shunt_10pf 6e-08} {line_end_half 4e-08}} {{termination_1v2 1e-08} {series_line_5pf 4e-08} {shunt_20pf 4e-08} {series_line_10pf 4e-08} {shunt_10pf 4e-08} {line_end_half 4e-08}} {{termination_1v2 1e-08} {series_line_5pf 1.2e-07} {shunt_20pf 6e-08} {series_line_10pf 2e-07} {shunt_10pf 6e-08} {line_end_half 4e-08}}}
+
+test proof-loads-refuses {a scale that is not a positive number, or has no windows, fails} -body {
+    lmap scale {0 -1 ten 2 1.001 9.999 10.001} {testing::error_of [list wobbl::proof::loads $scale]}
+} -result {{wobbl: the load scale must be a positive number, not 0} {wobbl: the load scale must be a positive number, not -1} {wobbl: the load scale must be a positive number, not ten} {wobbl: the unseen loads have windows for a scale of 1 (50 ohm fixtures) or 10 (500 ohm), not 2} {wobbl: the unseen loads have windows for a scale of 1 (50 ohm fixtures) or 10 (500 ohm), not 1.001} {wobbl: the unseen loads have windows for a scale of 1 (50 ohm fixtures) or 10 (500 ohm), not 9.999} {wobbl: the unseen loads have windows for a scale of 1 (50 ohm fixtures) or 10 (500 ohm), not 10.001}}
 
 # a behavioural model of straight tables and three fixtures per edge, every column apart
 proc ::prooftest::playback_model {} {
@@ -391,6 +397,52 @@ test proof-decks {the netlist and playback decks of each load place the same lin
     set problems
 } -result {}
 
+# the reltol options of a deck's lines, or none
+proc ::prooftest::reltol {deck} {
+    set found [lsearch -all -inline -regexp [split $deck \n] {^\.options .*reltol}]
+    return [expr {[llength $found] ? [join $found ;] : "none"}]
+}
+
+test proof-reltol {the netlist and playback decks of a window of 60 ns or more run at reltol 1e-4, shorter ones at the default} -body {
+    set model [prooftest::playback_model]
+    set loads [concat [wobbl::proof::loads 1] [wobbl::proof::loads 10]]
+    foreach window {59.99e-9 60e-9} {
+        lappend loads [dict create name shunt_$window far pad line_delay 0 window $window lines "cshunt pad 0 10p"]
+    }
+    set found {}
+    foreach load $loads {
+        set netlist [wobbl::proof::netlist_job "proof test reltol" $load "vc2p c2p 0 0" /tmp/header.sp \
+            /tmp/netlist.spi "xdut pad sg13g2_IOPadOut4mA"]
+        set playback [wobbl::proof::playback_job "proof test reltol" $load rise $model typ least_squares]
+        lappend found [format "%s %g: %s, %s" [dict get $load name] [dict get $load window] \
+            [prooftest::reltol [dict get $netlist deck]] [prooftest::reltol [dict get $playback deck]]]
+    }
+    join $found \n
+} -result {termination_1v2 1e-08: none, none
+series_line_5pf 4e-08: none, none
+shunt_20pf 4e-08: none, none
+series_line_10pf 4e-08: none, none
+shunt_10pf 4e-08: none, none
+line_end_half 4e-08: none, none
+termination_1v2 1e-08: none, none
+series_line_5pf 1.2e-07: .options reltol=1e-4, .options reltol=1e-4
+shunt_20pf 6e-08: .options reltol=1e-4, .options reltol=1e-4
+series_line_10pf 2e-07: .options reltol=1e-4, .options reltol=1e-4
+shunt_10pf 6e-08: .options reltol=1e-4, .options reltol=1e-4
+line_end_half 4e-08: none, none
+shunt_59.99e-9 5.999e-08: none, none
+shunt_60e-9 6e-08: .options reltol=1e-4, .options reltol=1e-4}
+
+test proof-decks-unmoved {a 50 ohm netlist deck carries the iteration limits alone in the options slot, as before the windows by scale} -body {
+    set load [lindex [wobbl::proof::loads 1] 1]
+    set deck [dict get [wobbl::proof::netlist_job "proof test unmoved" $load "vc2p c2p 0 0" /tmp/header.sp \
+        /tmp/netlist.spi "xdut pad sg13g2_IOPadOut4mA"] deck]
+    set plain [wobbl::deck::fill bench_edge {} [dict create TITLE "proof test unmoved" HEADER /tmp/header.sp \
+        NETLIST_FILE /tmp/netlist.spi INPUTS "vc2p c2p 0 0" LOAD [dict get $load lines] DUT "xdut pad sg13g2_IOPadOut4mA" \
+        STEP $::wobbl::vt::step STOP 40e-9 VECTORS "v([dict get $load far])"]]
+    expr {$deck eq $plain}
+} -result 1
+
 test proof-level-shift {a 1% level move shifts t50 by 10 ps on a straight ramp and past a 500 ps plateau on a plateau} -body {
     set times {}
     set ramp {}
@@ -468,3 +520,36 @@ test proof-crossing-sense {the proof takes each level in the edge's own sense, s
     set levels [wobbl::proof::levels $times $rising]
     testing::error_of {wobbl::proof::timing playback $times $falling $levels}
 } -result {wobbl: the playback far end never crosses its 20% level of 0.6600 V}
+
+# an edge record of a model's playback on a load, times in ps
+proc ::prooftest::record {model load sense delay transition} {
+    return [dict create model $model load $load sense $sense \
+        playback [dict create delay [expr {$delay * 1e-12}] transition [expr {$transition * 1e-12}]]]
+}
+
+test proof-model-gaps {the combined less the split playback on each load and edge, and the largest of each in both orders} -body {
+    set records [list \
+        [prooftest::record a_split shunt_10pf rise 300 200] [prooftest::record a_combined shunt_10pf rise 330 190] \
+        [prooftest::record a_split shunt_10pf fall 400 250] [prooftest::record a_combined shunt_10pf fall 380 275] \
+        [prooftest::record other shunt_10pf fall 900 900]]
+    set found {}
+    foreach order [list $records [lreverse $records]] {
+        set gaps [wobbl::proof::model_gaps $order a_split a_combined]
+        lappend found [lsort [lmap gap $gaps {format "%s %s %+.1f %+.1f" [dict get $gap load] [dict get $gap sense] \
+            [expr {[dict get $gap delay] * 1e12}] [expr {[dict get $gap transition] * 1e12}]}]]
+        foreach figure {delay_gap transition_gap} {
+            set worst [wobbl::proof::worst $gaps $figure]
+            lappend found [format "%s %s %.1f" $figure [dict get $worst sense] [expr {[dict get $worst $figure] * 1e12}]]
+        }
+    }
+    set found
+} -result {{{shunt_10pf fall -20.0 +25.0} {shunt_10pf rise +30.0 -10.0}} {delay_gap rise 30.0} {transition_gap fall 25.0} {{shunt_10pf fall -20.0 +25.0} {shunt_10pf rise +30.0 -10.0}} {delay_gap rise 30.0} {transition_gap fall 25.0}}
+
+test proof-model-gaps-refuses {an edge of one model without the other's, a repeated edge, no edge or a record without its playback fails} -body {
+    set split [prooftest::record a_split shunt_10pf rise 300 200]
+    set combined [prooftest::record a_combined shunt_10pf rise 330 190]
+    list [testing::error_of {wobbl::proof::model_gaps [list $split $combined [prooftest::record a_split shunt_10pf fall 1 1]] a_split a_combined}] \
+        [testing::error_of {wobbl::proof::model_gaps [list $split $combined $split] a_split a_combined}] \
+        [testing::error_of {wobbl::proof::model_gaps [list $split] b_split b_combined}] \
+        [testing::error_of {wobbl::proof::model_gaps [list [dict remove $split playback]] a_split a_combined}]
+} -result {{wobbl: model a_combined has no record of shunt_10pf fall to compare} {wobbl: model a_split has two records of shunt_10pf rise} {wobbl: no edge of model b_split or b_combined to compare} {wobbl: an edge record has no playback}}

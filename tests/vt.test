@@ -138,13 +138,25 @@ test vt-ccomp-agree {C_comp from AC and from the slow ramp agree within 5% at ev
     set problems
 } -result {}
 
-test vt-ccomp-refuses {C_comp of an output-only cell without its forced-off copy fails} -body {
+test vt-ccomp-output {C_comp of an output-only cell comes from its forced-off copy, and the ramp charge agrees within 5%} -body {
     testing::standard_setup
+    wobbl::kit::use
     wobbl::define_pad sg13g2_IOPadOut30mA -kind output -model out30ma
-    set message [testing::error_of {wobbl::measure_ccomp sg13g2_IOPadOut30mA}]
+    set path [wobbl::measure_ccomp sg13g2_IOPadOut30mA]
+    set found {}
+    dict for {column values} [dict get [wobbl::json_read $path] columns] {
+        lappend found $column [expr {abs([dict get $values ramp] / [dict get $values ac] - 1) < 0.05}]
+    }
+    set decks {}
+    foreach deck [glob [wobbl::build runs * deck.sp]] {
+        set text [wobbl::read_text $deck]
+        if {[string match "* sg13g2_IOPadOut30mA typ ccomp-*" [lindex [split $text \n] 0]]} {
+            lappend decks [regexp -line {^\.include ../../kit/sg13g2_io_forced_off.spi$} $text]
+        }
+    }
     testing::standard_setup
-    set message
-} -match glob -result {wobbl: sg13g2_IOPadOut30mA: C_comp of an output-only cell needs the forced-off netlist copy*}
+    list $found [lsort -unique $decks]
+} -result {{typ 1 min 1 max 1} 1}
 
 # the pad voltage where a state's table current meets a resistor to a rail
 proc ::vttest_load_line {model column state resistance rail} {
@@ -323,3 +335,8 @@ test vt-crossing-direction {a crossing against the asked sense is passed over, b
         [testing::error_of {wobbl::vt::crossing $times $values 0.5 sideways}]
 } -result {5.0 25.0 25.0 {wobbl: the waveform never crosses 0.5000 V going up} {wobbl: a crossing direction is any, up or down, not sideways}}
 
+
+test vt-reduce-cap-none {a candidate waveform keeps 101 rows where a written one stops} -body {
+    list [llength [wobbl::vt::reduce {*}[vttest::zigzag 101] none]] \
+        [testing::error_of {wobbl::vt::reduce {*}[vttest::zigzag 101] 100}]
+} -result {101 {wobbl: a waveform needs 101 rows, more than 100, to stay within 0.1% of its swing}}

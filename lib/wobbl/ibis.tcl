@@ -80,8 +80,10 @@ proc ::wobbl::ibis::columns {values format} {
 # the text of one [Model]
 proc ::wobbl::ibis::model_lines {model} {
     set lines [list "\[Model\]       [dict get $model name]" \
-        "Model_type    [dict get $model type]" \
-        "Polarity      Non-Inverting"]
+        "Model_type    [dict get $model type]"]
+    if {[dict get $model type] ne "Input"} {
+        lappend lines "Polarity      Non-Inverting"
+    }
     if {[dict get $model type] in {I/O 3-state}} {
         lappend lines "Enable        Active-High"
     }
@@ -101,8 +103,21 @@ proc ::wobbl::ibis::model_lines {model} {
         | \
         [row [list {[Temperature Range]} {*}[columns [dict get $model temperature] %.1f]] $widths] \
         [row [list {[Voltage Range]} {*}[lmap value [columns [dict get $model voltage] %.3f] {string cat $value V}]] $widths]
+    # an Input model has the clamps alone; every other type needs all four tables
     foreach name {pulldown pullup gnd_clamp power_clamp} {
+        if {![dict exists $model tables $name]} {
+            if {[dict get $model type] eq "Input" && $name in {pulldown pullup}} {
+                continue
+            }
+            ::wobbl::fail "model [dict get $model name] has no $name table"
+        }
+        if {[dict get $model type] eq "Input" && $name in {pulldown pullup}} {
+            ::wobbl::fail "model [dict get $model name] is an Input model, which has no $name table"
+        }
         lappend lines | {*}[table_lines $name [dict get $model tables $name]]
+    }
+    if {[dict get $model type] eq "Input"} {
+        return $lines
     }
     set ramp [dict get $model ramp]
     set cells {}
@@ -196,6 +211,17 @@ proc ::wobbl::ibis::file_text {cell models notes} {
     lappend lines [row [list pad pad $pad_model] {8 14 20}] \
         [row {iovdd iovdd POWER} {8 14 20}] \
         [row {iovss iovss GND} {8 14 20}]
+
+    # the first model of the selector is the default
+    if {$selector} {
+        lappend lines | "\[Model Selector\] $pad_model"
+        foreach model $models {
+            if {![dict exists $model selector] || [dict get $model selector] ne $pad_model} {
+                ::wobbl::fail "the models of one file must name one selector, $pad_model"
+            }
+            lappend lines [row [list [dict get $model name] [dict get $model description]] {20 60}]
+        }
+    }
     foreach model $models {
         lappend lines | {*}[model_lines $model]
     }
@@ -205,8 +231,31 @@ proc ::wobbl::ibis::file_text {cell models notes} {
 
 # refuse a file that IBIS readers or the size budget would not take
 proc ::wobbl::ibis::check {name text} {
-    variable line_max
     variable bytes_max
+    set bytes [check_lines $name $text]
+    if {$bytes >= $bytes_max} {
+        ::wobbl::fail "$name would be $bytes bytes, not under $bytes_max"
+    }
+    return $bytes
+}
+
+# refuse a written waveform of more rows than a reduced waveform may keep
+proc ::wobbl::ibis::check_rows {models} {
+    set most $::wobbl::vt::rows_max
+    foreach model $models {
+        foreach waveform [dict get $model waveforms] {
+            set rows [llength [dict get $waveform axis]]
+            if {$rows > $most} {
+                ::wobbl::fail "a [dict get $waveform sense] waveform of [dict get $model name] has $rows rows,\
+                    more than the $most of a written waveform"
+            }
+        }
+    }
+}
+
+# refuse lines of 80 characters or more; the size in bytes
+proc ::wobbl::ibis::check_lines {name text} {
+    variable line_max
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -214,31 +263,32 @@ proc ::wobbl::ibis::check {name text} {
             ::wobbl::fail "$name line $number has [string length $line] characters, not under $line_max"
         }
     }
-    set bytes [string length [encoding convertto utf-8 $text]]
-    if {$bytes >= $bytes_max} {
-        ::wobbl::fail "$name would be $bytes bytes, not under $bytes_max"
-    }
-    return $bytes
+    return [string length [encoding convertto utf-8 $text]]
 }
 
-# the model of one cell from the measured tables
-proc ::wobbl::ibis::model {cell} {
+# the models of one cell from the measured tables: one model, or for an
+# output-only cell the split and the combined model under one selector
+proc ::wobbl::ibis::models {cell} {
     set pad [::wobbl::pad $cell]
+    set kind [dict get $pad kind]
     set tables [::wobbl::json_read [::wobbl::build tables $cell.iv.json]]
     set ccomp [::wobbl::json_read [::wobbl::build tables $cell.ccomp.json]]
-    set ramp [::wobbl::json_read [::wobbl::build tables $cell.ramp.json]]
-    set edges [::wobbl::json_read [::wobbl::build tables $cell.vt.json]]
-    set model [dict create name [dict get $pad model] type [dict get $pad model_type] \
-        r_load [dict get $ramp r_load] ramp [dict get $ramp columns] waveforms {}]
-    foreach edge [dict get $edges waveforms] {
-        set waveform [dict create sense [dict get $edge sense] r_fixture [dict get $edges r_fixture] \
-            v_fixture [dict get $edge v_fixture] axis [dict get $edge axis_s]]
-        foreach column {typ min max} {
-            dict set waveform $column [dict get $edge $column]
+    set model [dict create name [dict get $pad model] type [dict get $pad model_type] waveforms {}]
+    if {$kind ne "input"} {
+        set ramp [::wobbl::json_read [::wobbl::build tables $cell.ramp.json]]
+        set edges [::wobbl::json_read [::wobbl::build tables $cell.vt.json]]
+        dict set model r_load [dict get $ramp r_load]
+        dict set model ramp [dict get $ramp columns]
+        foreach edge [dict get $edges waveforms] {
+            set waveform [dict create sense [dict get $edge sense] r_fixture [dict get $edges r_fixture] \
+                v_fixture [dict get $edge v_fixture] axis [dict get $edge axis_s]]
+            foreach column {typ min max} {
+                dict set waveform $column [dict get $edge $column]
+            }
+            dict lappend model waveforms $waveform
         }
-        dict lappend model waveforms $waveform
     }
-    foreach name {pulldown pullup gnd_clamp power_clamp} {
+    foreach name [dict keys [dict get $tables tables]] {
         dict set model tables $name [::wobbl::iv::read_table [dict get $tables tables $name]]
     }
     foreach name [::wobbl::corner_names] {
@@ -259,7 +309,22 @@ proc ::wobbl::ibis::model {cell} {
             dict set model vinh [dict get $thresholds vinh]
         }
     }
-    return $model
+    if {$kind ne "output"} {
+        return [list $model]
+    }
+
+    if {![dict exists $tables combined_tables]} {
+        ::wobbl::fail "the I-V tables of $cell hold no combined model"
+    }
+    set base [dict get $pad model]
+    set split [dict merge $model [dict create name ${base}_split selector $base \
+        description "Clamps in their own tables, split by rail current"]]
+    set combined [dict merge $model [dict create name ${base}_combined selector $base \
+        description "Clamp current kept in the pull tables"]]
+    foreach name [dict keys [dict get $tables combined_tables]] {
+        dict set combined tables $name [::wobbl::iv::read_table [dict get $tables combined_tables $name]]
+    }
+    return [list $split $combined]
 }
 
 proc ::wobbl::ibis::corner_notes {} {
@@ -272,7 +337,6 @@ proc ::wobbl::ibis::corner_notes {} {
     return $notes
 }
 
-# write the IBIS file of a cell
 # write the IBIS file of a cell; with -waveforms no its V-t tables are left out
 # of it and written only into the candidate under build/vt that the edge proof reads
 proc ::wobbl::write_ibis {cell args} {
@@ -285,24 +349,44 @@ proc ::wobbl::write_ibis {cell args} {
     set path [build ibis $name]
     set candidate [build vt $name]
     file delete -force $path $candidate
-    set model [ibis::model $cell]
+    set models [ibis::models $cell]
     set notes [ibis::corner_notes]
+    set measured [expr {[llength [dict get [lindex $models 0] waveforms]] > 0}]
 
-    # the candidate carries every table measured
-    set full [ibis::file_text $cell [list $model] $notes]
-    set text $full
-    if {$keep eq "no"} {
-        dict set model waveforms {}
+    # The candidate carries every table measured. It is never a written model,
+    # so only its lines are checked: two models with V-t tables pass 50 KB.
+    set full [ibis::file_text $cell $models $notes]
+
+    # A written file carries V-t tables in its first model only, the default
+    # of a selector, so that an output-only file stays under 50 KB.
+    set first_only [lmap model $models {
+        expr {$model eq [lindex $models 0] ? $model : [dict replace $model waveforms {}]}
+    }]
+    set text [ibis::file_text $cell $first_only $notes]
+    if {$keep eq "yes"} {
+        ibis::check_rows $first_only
+    } elseif {$measured} {
+        set with_tables [ibis::check_lines $name $text]
+        set models [lmap model $models {dict replace $model waveforms {}}]
         lappend notes "The V-t tables are left out: their playback misses" \
             "the edge limit on unseen loads (see signoff/pending)."
-        set text [ibis::file_text $cell [list $model] $notes]
+        set text [ibis::file_text $cell $models $notes]
     }
-    ibis::check $name $full
     set bytes [ibis::check $name $text]
-    write_text $candidate $full
+    if {$measured} {
+        set candidate_bytes [ibis::check_lines $name $full]
+        write_text $candidate $full
+    }
     write_text $path $text
-    say "write_ibis $cell: $path, $bytes bytes, V-t tables [expr {$keep eq "yes" ? "written" : "left out"}];\
-        candidate with V-t tables $candidate"
+    set tables [expr {!$measured ? "none measured" : $keep eq "yes" ? "written" : "left out"}]
+    say "write_ibis $cell: $path, $bytes bytes, [llength $models] model(s), V-t tables $tables"
+    if {$measured} {
+        say "write_ibis $cell: candidate with V-t tables $candidate, $candidate_bytes bytes"
+    }
+    if {$measured && $keep eq "no"} {
+        say "write_ibis $cell: with the V-t tables of [dict get [lindex $models 0] name] the file would be\
+            $with_tables bytes"
+    }
     return $path
 }
 
@@ -435,6 +519,41 @@ proc ::wobbl::ibis::parse {path} {
         ::wobbl::fail "$path: the file ends inside a waveform"
     }
     return $models
+}
+
+# the model selectors of a file: each name with its models in order
+proc ::wobbl::ibis::selectors {path} {
+    set found [dict create]
+    set current ""
+    set number 0
+    foreach line [split [::wobbl::read_text $path] \n] {
+        incr number
+        set line [string trimright [lindex [split $line |] 0]]
+        if {[regexp {^\[([^\]]+)\]\s*(.*)$} $line -> keyword rest]} {
+            set current ""
+            if {[string tolower $keyword] eq "model selector"} {
+                set current [string trim $rest]
+                if {$current eq "" || [dict exists $found $current]} {
+                    ::wobbl::fail "$path line $number: a \[Model Selector\] needs a new name"
+                }
+                dict set found $current {}
+            }
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {$current ne "" && [llength $words]} {
+            if {[llength $words] < 2} {
+                ::wobbl::fail "$path line $number: a selector entry is a model name and a description"
+            }
+            dict lappend found $current [lindex $words 0]
+        }
+    }
+    dict for {name models} $found {
+        if {[llength $models] == 0} {
+            ::wobbl::fail "$path: the \[Model Selector\] $name lists no model"
+        }
+    }
+    return $found
 }
 
 # a waveform read whole: its fixture and at least two rows in time order

@@ -117,45 +117,152 @@ proc ::wobbl::iv::raw_at {currents mv} {
     return [lindex $currents $index]
 }
 
-# split pulldown, pullup, GND clamp and POWER clamp from the three states
+# split pulldown, pullup, GND clamp and POWER clamp from the three states; an
+# input cell has the three-stated state alone and gets the two clamp tables
 proc ::wobbl::iv::separate {raw vccs} {
     variable pad_range
     variable rail_range
     set pads [grid $pad_range]
     set rails [grid $rail_range]
     set result [dict create]
-    foreach table {pulldown gnd_clamp} {
-        dict set result $table axis $pads
-    }
-    foreach table {pullup power_clamp} {
-        dict set result $table axis $rails
-    }
+    set driven [expr {[dict exists $raw [lindex [dict keys $vccs] 0] low]}]
     dict for {column vcc} $vccs {
-        set low [dict get $raw $column low]
-        set high [dict get $raw $column high]
         set off [dict get $raw $column off]
         set held [raw_at $off $vcc]
-        set pulldown {}
         set ground {}
         foreach mv $pads {
-            set current [raw_at $off $mv]
-            lappend pulldown [expr {[raw_at $low $mv] - $current}]
-            lappend ground [expr {$mv <= $vcc ? $current : $held}]
+            lappend ground [expr {$mv <= $vcc ? [raw_at $off $mv] : $held}]
         }
-        set pullup {}
         set power {}
         foreach x $rails {
             set mv [expr {$vcc - $x}]
-            set current [raw_at $off $mv]
-            lappend pullup [expr {[raw_at $high $mv] - $current}]
-            lappend power [expr {$mv <= $vcc ? 0.0 : $current - $held}]
+            lappend power [expr {$mv <= $vcc ? 0.0 : [raw_at $off $mv] - $held}]
         }
-        dict set result pulldown $column $pulldown
+        dict set result gnd_clamp axis $pads
         dict set result gnd_clamp $column $ground
-        dict set result pullup $column $pullup
+        dict set result power_clamp axis $rails
         dict set result power_clamp $column $power
+        if {!$driven} {
+            continue
+        }
+        set low [dict get $raw $column low]
+        set high [dict get $raw $column high]
+        set pulldown {}
+        foreach mv $pads {
+            lappend pulldown [expr {[raw_at $low $mv] - [raw_at $off $mv]}]
+        }
+        set pullup {}
+        foreach x $rails {
+            set mv [expr {$vcc - $x}]
+            lappend pullup [expr {[raw_at $high $mv] - [raw_at $off $mv]}]
+        }
+        dict set result pulldown axis $pads
+        dict set result pulldown $column $pulldown
+        dict set result pullup axis $rails
+        dict set result pullup $column $pullup
     }
     return $result
+}
+
+# the combined model of an output-only cell: the enabled sweeps as they are,
+# clamp current included, and zero clamp tables
+proc ::wobbl::iv::combine {raw vccs} {
+    variable pad_range
+    variable rail_range
+    set pads [grid $pad_range]
+    set rails [grid $rail_range]
+    set result [dict create]
+    dict for {column vcc} $vccs {
+        dict set result pulldown axis $pads
+        dict set result pulldown $column [lmap mv $pads {raw_at [dict get $raw $column low] $mv}]
+        dict set result gnd_clamp axis $pads
+        dict set result gnd_clamp $column [lrepeat [llength $pads] 0.0]
+        dict set result pullup axis $rails
+        dict set result pullup $column [lmap x $rails {raw_at [dict get $raw $column high] [expr {$vcc - $x}]}]
+        dict set result power_clamp axis $rails
+        dict set result power_clamp $column [lrepeat [llength $rails] 0.0]
+    }
+    return $result
+}
+
+# The three-stated curve of an output-only cell, from its enabled sweeps:
+# current that enters the pad in the high state and leaves through IOVSS, or
+# in the low state and leaves through IOVDD, never passes the driving transistor.
+proc ::wobbl::iv::rail_off {low_iovdd high_iovss} {
+    if {[llength $low_iovdd] != [llength $high_iovss] || [llength $low_iovdd] == 0} {
+        ::wobbl::fail "the rail currents of the low and high sweeps have [llength $low_iovdd] and\
+            [llength $high_iovss] points"
+    }
+    return [lmap pullup_side $low_iovdd pulldown_side $high_iovss {expr {$pullup_side + $pulldown_side}}]
+}
+
+# The plan's reverse engineering, kept for comparison: the saturated driver is
+# extended past each rail along its chord over the last volt inside, and the
+# excess is taken as clamp current.
+proc ::wobbl::iv::extrapolated_off {low high vcc} {
+    variable sweep
+    set inside [expr {$vcc - 1000}]
+    foreach {name mv} [list low $inside low $vcc high 0 high 1000] {
+        raw_at [set $name] $mv
+    }
+    set low_slope [expr {([raw_at $low $vcc] - [raw_at $low $inside]) / 1000.0}]
+    set high_slope [expr {([raw_at $high 1000] - [raw_at $high 0]) / 1000.0}]
+    set result {}
+    foreach mv [grid $sweep] {
+        if {$mv > $vcc} {
+            lappend result [expr {[raw_at $low $mv] - ([raw_at $low $vcc] + $low_slope * ($mv - $vcc))}]
+        } elseif {$mv < 0} {
+            lappend result [expr {[raw_at $high $mv] - ([raw_at $high 0] + $high_slope * $mv)}]
+        } else {
+            lappend result 0.0
+        }
+    }
+    return $result
+}
+
+# the largest distance of two sweeps inside the rails (0 V to Vcc) and outside,
+# over the pad range; the first point is kept on a tie
+proc ::wobbl::iv::distance {one other vcc} {
+    variable pad_range
+    set found [dict create inside 0.0 inside_at "" outside 0.0 outside_at ""]
+    foreach mv [grid $pad_range] {
+        set gap [expr {abs([raw_at $one $mv] - [raw_at $other $mv])}]
+        set side [expr {$mv >= 0 && $mv <= $vcc ? "inside" : "outside"}]
+        if {[dict get $found ${side}_at] eq "" || $gap > [dict get $found $side]} {
+            dict set found $side $gap
+            dict set found ${side}_at $mv
+        }
+    }
+    return $found
+}
+
+# the largest difference of two models' tables inside the rails and outside,
+# each table read at the pad voltages of the pad range
+proc ::wobbl::iv::table_distance {one other column vcc} {
+    variable pad_range
+    set axes [dict create pulldown pad gnd_clamp pad pullup rail power_clamp rail]
+    set found [dict create]
+    dict for {table axis} $axes {
+        foreach side {one other} {
+            if {![dict exists [set $side] $table $column]} {
+                ::wobbl::fail "the $side model has no $column column in its $table table"
+            }
+        }
+        set inside 0.0
+        set outside 0.0
+        foreach mv [grid $pad_range] {
+            set x [expr {$axis eq "pad" ? $mv : $vcc - $mv}]
+            set gap [expr {abs([interp [dict get $one $table axis] [dict get $one $table $column] $x]
+                - [interp [dict get $other $table axis] [dict get $other $table $column] $x])}]
+            if {$mv >= 0 && $mv <= $vcc} {
+                set inside [expr {max($inside, $gap)}]
+            } else {
+                set outside [expr {max($outside, $gap)}]
+            }
+        }
+        dict set found $table [dict create inside $inside outside $outside]
+    }
+    return $found
 }
 
 # the error bound of a state at one corner: a share of the peak of the
@@ -196,7 +303,7 @@ proc ::wobbl::iv::reduce {raw full vccs} {
     variable states
     variable pad_range
     variable rows_max
-    variable tables
+    set tables [lmap table $::wobbl::iv::tables {expr {[dict exists $full $table] ? $table : [continue]}}]
     set pads [grid $pad_range]
     set rows [dict create]
     foreach table $tables {
@@ -384,6 +491,13 @@ proc ::wobbl::iv::sum_error {raw reduced vccs} {
 }
 
 proc ::wobbl::iv::state_inputs {pad corner state} {
+    # an input cell has no driver: its pad is only ever undriven
+    if {[dict exists $pad kind] && [dict get $pad kind] eq "input"} {
+        if {$state ne "off"} {
+            ::wobbl::fail "[dict get $pad cell] is an input cell, which has no $state state"
+        }
+        return ""
+    }
     set vdd [dict get $corner vdd]
     switch -- $state {
         low {set levels [list 0 $vdd]}
@@ -499,14 +613,111 @@ proc ::wobbl::iv::read_table {object} {
     return $table
 }
 
-# run the DC sweeps and separate the four tables
-proc ::wobbl::sweep_iv {cell} {
-    set pad [pad $cell]
-    file delete -force {*}[lmap part {raw iv vin} {build tables $cell.$part.json}]
-    if {![dict get $pad three_state]} {
-        fail "sweep_iv $cell: output-only cells need the reverse-engineered clamp split, which is not built yet"
+# the rail currents of a DC dump on the grid, as the current that leaves
+# the cell through each I/O rail source
+proc ::wobbl::iv::read_rails {result} {
+    variable sweep
+    set dump [dict get $result dumps iv.dat]
+    set rails [dict create]
+    foreach rail {iovdd iovss} {
+        set column [lsearch -exact [dict get $dump names] i(v$rail)]
+        if {$column < 1} {
+            ::wobbl::fail "sweep in [dict get $result dir] has no i(v$rail) column"
+        }
+        dict set rails $rail [lmap row [dict get $dump rows] {lindex $row $column}]
     }
+    if {[llength [dict get $rails iovdd]] != [llength [grid $sweep]]} {
+        ::wobbl::fail "sweep in [dict get $result dir] has [llength [dict get $rails iovdd]] points"
+    }
+    return $rails
+}
+
+# the states swept for each kind of cell; forced is the forced-off netlist copy
+proc ::wobbl::iv::swept_states {kind} {
+    switch -- $kind {
+        three-state - bidirectional {return {low high off}}
+        output {return {low high forced}}
+        input {return {off}}
+    }
+    ::wobbl::fail "no sweep is defined for a $kind cell"
+}
+
+proc ::wobbl::iv::tables_json {tables} {
+    set pairs {}
+    foreach table {pulldown pullup gnd_clamp power_clamp} {
+        if {[dict exists $tables $table]} {
+            lappend pairs $table [table_json [dict get $tables $table]]
+        }
+    }
+    return [::wobbl::jobject {*}$pairs]
+}
+
+proc ::wobbl::iv::row_counts {tables} {
+    return [join [lmap table [dict keys $tables] {string cat $table " " [llength [dict get $tables $table axis]]}] {, }]
+}
+
+# the split of an output-only cell against its references, per corner
+proc ::wobbl::iv::split_report {cell raw rails split combined vccs compare} {
+    set lines [list "$cell: split and combined models, and the reverse-engineered three-stated curve" \
+        "currents in mA; inside is 0 V to Vcc, outside the rest of -3.6 V to 7.2 V"]
+    set pairs {}
+    dict for {column vcc} $vccs {
+        set forced [dict get $raw $column forced]
+        set extrapolated [extrapolated_off [dict get $raw $column low] [dict get $raw $column high] $vcc]
+        set record [dict create]
+        dict set record rail [distance [dict get $raw $column off] $forced $vcc]
+        dict set record extrapolated [distance $extrapolated $forced $vcc]
+        if {$compare ne ""} {
+            dict set record [lindex $compare 0] [distance [dict get [lindex $compare 1] $column] $forced $vcc]
+        }
+        set tables [table_distance $combined $split $column $vcc]
+        lappend lines "$column (Vcc [format %.2f [expr {$vcc / 1000.0}]] V):"
+        dict for {table gap} $tables {
+            lappend lines [format "  combined less split, %-11s inside %9.4f, outside %9.4f" $table \
+                [expr {[dict get $gap inside] * 1e3}] [expr {[dict get $gap outside] * 1e3}]]
+        }
+        dict for {name gap} $record {
+            set labels {rail "rail-current curve" extrapolated "extrapolated curve"}
+            set label [expr {[dict exists $labels $name] ? [dict get $labels $name] : "three-stated sweep of $name"}]
+            lappend lines [format "  %-45s against the forced-off copy: inside %.6f at %.2f V, outside %.6f at %.2f V" \
+                $label [expr {[dict get $gap inside] * 1e3}] [expr {[dict get $gap inside_at] / 1000.0}] \
+                [expr {[dict get $gap outside] * 1e3}] [expr {[dict get $gap outside_at] / 1000.0}]]
+        }
+        set entries {}
+        dict for {name gap} $record {
+            lappend entries $name [::wobbl::jobject inside [dict get $gap inside] inside_mv [dict get $gap inside_at] \
+                outside [dict get $gap outside] outside_mv [dict get $gap outside_at]]
+        }
+        set table_entries {}
+        dict for {table gap} $tables {
+            lappend table_entries $table [::wobbl::jobject inside [dict get $gap inside] outside [dict get $gap outside]]
+        }
+        lappend pairs $column [::wobbl::jobject against_forced_off [::wobbl::jobject {*}$entries] \
+            combined_less_split [::wobbl::jobject {*}$table_entries]]
+    }
+    ::wobbl::json_write [::wobbl::build tables $cell.split.json] [::wobbl::jobject cell [::wobbl::jstring $cell] \
+        columns [::wobbl::jobject {*}$pairs]]
+    ::wobbl::write_text [::wobbl::build report split $cell.txt] "[join $lines \n]\n"
+}
+
+# run the DC sweeps and separate the tables
+proc ::wobbl::sweep_iv {cell args} {
+    set options [options sweep_iv $args {compare none}]
+    set pad [pad $cell]
+    set kind [dict get $pad kind]
+    file delete -force {*}[lmap part {raw iv vin split} {build tables $cell.$part.json}] [build report split $cell.txt]
     kit::netlist_copy
+    set states [iv::swept_states $kind]
+    if {"forced" in $states} {
+        set forced_off [kit::forced_off_copy]
+        if {$cell ni [dict get $forced_off cells]} {
+            fail "sweep_iv $cell: the forced-off copy holds no driver of $cell to hold off"
+        }
+    }
+    set compare [dict get $options compare]
+    if {$compare ne "none" && $kind ne "output"} {
+        fail "sweep_iv $cell: -compare is for output-only cells"
+    }
     set observed [expr {"p2c" in [dict get $pad pins]}]
     lassign $iv::sweep start stop
     set jobs {}
@@ -517,27 +728,45 @@ proc ::wobbl::sweep_iv {cell} {
         set corner [corner $name]
         dict set vccs [dict get $corner column] [expr {round([dict get $corner iovdd] * 1000)}]
         dict set vdds [dict get $corner column] [dict get $corner vdd]
-        foreach state {low high off} {
-            set deck [deck::fill iv $corner [dict create \
-                TITLE "$cell $name iv-$state" \
-                INPUTS [iv::state_inputs $pad $corner $state] \
-                DUT [deck::dut $pad] \
+        foreach state $states {
+            set vectors "i(vpad) i(viovdd) i(viovss)"
+            if {$observed && $state eq "off"} {
+                append vectors " v(p2c)"
+            }
+            set values [dict create TITLE "$cell $name iv-$state" DUT [deck::dut $pad] \
                 START [expr {$start / 1000.0}] STOP [expr {$stop / 1000.0}] \
-                STEP [expr {$iv::step / 1000.0}] \
-                VECTORS [expr {$observed && $state eq "off" ? "i(vpad) v(p2c)" : "i(vpad)"}]]]
-            lappend jobs [dict create label "$cell $name iv-$state" kind dc deck $deck dumps iv.dat]
+                STEP [expr {$iv::step / 1000.0}] VECTORS $vectors]
+            if {$state eq "forced"} {
+                dict set values INPUTS "vc2p c2p 0 0"
+                dict set values NETLIST ".include ../../kit/[file tail [dict get $forced_off path]]"
+            } else {
+                dict set values INPUTS [iv::state_inputs $pad $corner $state]
+            }
+            lappend jobs [dict create label "$cell $name iv-$state" kind dc deck [deck::fill iv $corner $values] \
+                dumps iv.dat]
             lappend keys [list [dict get $corner column] $state]
         }
     }
     set results [runner::run $jobs]
     set raw [dict create]
+    set rails [dict create]
     set receiver [dict create]
     foreach key $keys result $results {
         dict set raw {*}$key [iv::read_sweep $result]
+        dict set rails {*}$key [iv::read_rails $result]
         if {$observed && [lindex $key 1] eq "off"} {
             dict set receiver [lindex $key 0] [iv::read_receiver $result]
         }
     }
+
+    # the three-stated curve of an output-only cell from its rail currents
+    if {$kind eq "output"} {
+        dict for {column vcc} $vccs {
+            dict set raw $column off [iv::rail_off [dict get $rails $column low iovdd] \
+                [dict get $rails $column high iovss]]
+        }
+    }
+
     set raw_pairs {}
     dict for {column sweeps} $raw {
         set state_pairs {}
@@ -557,17 +786,40 @@ proc ::wobbl::sweep_iv {cell} {
             vinl [expr {[dict get $thresholds vinl] / 1000.0}] vinh [expr {[dict get $thresholds vinh] / 1000.0}]]
         say "sweep_iv $cell: Vinl [dict get $thresholds vinl] mV, Vinh [dict get $thresholds vinh] mV"
     }
-    set full [iv::separate $raw $vccs]
-    set reduced [iv::reduce $raw $full $vccs]
-    set pairs {}
-    foreach table $iv::tables {
-        lappend pairs $table [iv::table_json [dict get $reduced $table]]
+
+    # separate and reduce each model against the sweeps it models
+    set modelled [dict map {column sweeps} $raw {
+        dict filter $sweeps key low high off
+    }]
+    set full [iv::separate $modelled $vccs]
+    set reduced [iv::reduce $modelled $full $vccs]
+    set pairs [list cell [jstring $cell] vcc_mv [jobject {*}$vccs] tables [iv::tables_json $reduced]]
+    say "sweep_iv $cell: rows [iv::row_counts $reduced]"
+    if {$kind eq "output"} {
+        set enabled [dict map {column sweeps} $raw {
+            dict filter $sweeps key low high
+        }]
+        set combined [iv::combine $enabled $vccs]
+        set combined_reduced [iv::reduce $enabled $combined $vccs]
+        lappend pairs combined_tables [iv::tables_json $combined_reduced]
+        say "sweep_iv $cell: combined model rows [iv::row_counts $combined_reduced]"
+        set reference ""
+        if {$compare ne "none"} {
+            set path [build tables $compare.raw.json]
+            if {![file exists $path]} {
+                fail "sweep_iv $cell: -compare $compare needs $path; sweep $compare first"
+            }
+            set other [json_read $path]
+            set reference [list $compare [dict map {column sweeps} [dict get $other raw] {
+                if {![dict exists $sweeps off]} {
+                    fail "sweep_iv $cell: $path holds no three-stated sweep at $column"
+                }
+                dict get $sweeps off
+            }]]
+        }
+        iv::split_report $cell $raw $rails $full $combined $vccs $reference
+        say "sweep_iv $cell: split against the forced-off copy in [build report split $cell.txt]"
     }
-    json_write [build tables $cell.iv.json] [jobject \
-        cell [jstring $cell] \
-        vcc_mv [jobject {*}$vccs] \
-        tables [jobject {*}$pairs]]
-    set rows [lmap table $iv::tables {llength [dict get $reduced $table axis]}]
-    say "sweep_iv $cell: rows [join [lmap table $iv::tables count $rows {string cat $table " " $count}] {, }]"
+    json_write [build tables $cell.iv.json] [jobject {*}$pairs]
     return [build tables $cell.iv.json]
 }

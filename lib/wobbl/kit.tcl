@@ -173,6 +173,56 @@ proc ::wobbl::kit::netlist_copy {} {
     return $target
 }
 
+# the netlist copy whose output-only cells hold their driver off: the gate
+# level shifter of each is replaced by sources that hold ngate at IOVSS and
+# pgate at IOVDD, so only the clamps and the off transistors conduct
+proc ::wobbl::kit::forced_off_copy {} {
+    set source [netlist_copy]
+    set target [::wobbl::build kit sg13g2_io_forced_off.spi]
+    set shifter sg13g2_GateLevelUpInv
+    set subckts [read_spice $source]
+    if {![dict exists $subckts $shifter]} {
+        ::wobbl::fail "$source has no $shifter, so no driver can be held off"
+    }
+    set shifter_pins [dict get $subckts $shifter]
+    if {"ngate" ni $shifter_pins || "pgate" ni $shifter_pins} {
+        ::wobbl::fail "$shifter has pins {$shifter_pins}, without ngate and pgate"
+    }
+    set lines {}
+    set current ""
+    set forced {}
+    foreach line [split [::wobbl::read_text $source] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set current [lindex $words 1]
+            set pins [lrange $words 2 end]
+        } elseif {$head eq ".ends"} {
+            set current ""
+        } elseif {$current ne "" && [string match -nocase x* $head] && [lindex $words end] eq $shifter} {
+            set nodes [lrange $words 1 end-1]
+            if {[llength $nodes] != [llength $shifter_pins] || "iovss" ni $pins || "iovdd" ni $pins} {
+                ::wobbl::fail "$current: cannot read the $shifter instance '$line'"
+            }
+            set net [dict create {*}[concat {*}[lmap pin $shifter_pins node $nodes {list $pin $node}]]]
+            lappend lines "* driver held off by wobbl: $line" \
+                "vforce_ngate [dict get $net ngate] iovss 0" \
+                "vforce_pgate [dict get $net pgate] iovdd 0"
+            lappend forced $current
+            continue
+        }
+        lappend lines $line
+    }
+    if {[llength $forced] == 0} {
+        ::wobbl::fail "$source: no cell drives its pad through $shifter, so no driver can be held off"
+    }
+    set text [join $lines \n]
+    if {![file exists $target] || [::wobbl::read_text $target] ne $text} {
+        ::wobbl::write_text $target $text
+    }
+    return [dict create path $target cells $forced]
+}
+
 # corner library sections of every deck
 proc ::wobbl::kit::model_lines {corner} {
     set models [dict get [paths] models]

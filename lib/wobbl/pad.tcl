@@ -81,13 +81,24 @@ proc ::wobbl::corner_names {} {
 # declare a cell, checked against the kit's CDL
 proc ::wobbl::define_pad {cell args} {
     variable pads
-    set pad [options define_pad $args {kind "" model "" fixture 50 window 10e-9}]
+    set pad [options define_pad $args {kind "" model "" fixture 50 window 10e-9 load_window 80e-9}]
     set kind [dict get $pad kind]
     if {![dict exists $::wobbl::pad::roles $kind]} {
         fail "define_pad $cell: -kind is one of [dict keys $::wobbl::pad::roles]"
     }
     if {![regexp {^[a-z][a-z0-9_]{0,19}$} [dict get $pad model]]} {
         fail "define_pad $cell: -model must be 1 to 20 lower-case letters, digits or _"
+    }
+
+    # an output-only cell's two models add _split and _combined to the name
+    if {$kind eq "output" && [string length [dict get $pad model]] > 11} {
+        fail "define_pad $cell: -model of an output cell must be 11 characters or fewer, so that\
+            [dict get $pad model]_combined stays within IBIS's 20"
+    }
+    foreach key {fixture window load_window} {
+        if {![is_number [dict get $pad $key]] || [dict get $pad $key] <= 0} {
+            fail "define_pad $cell: -$key must be a positive number, not [dict get $pad $key]"
+        }
     }
     set expected [dict merge $::wobbl::pad::supplies [dict get $::wobbl::pad::roles $kind]]
     set found [kit::cell $cell]

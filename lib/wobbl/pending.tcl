@@ -71,11 +71,13 @@ proc ::wobbl::pending::toml_blocks {path} {
     return $blocks
 }
 
-# the written files, by name, that carry no V-t tables
+# the written files, by name, of an output that carry no V-t tables; a file
+# without [Ramp] holds no output (an Input model) and needs none
 proc ::wobbl::pending::plain_files {paths} {
     set plain {}
     foreach path $paths {
-        if {![regexp {\[(Rising|Falling) Waveform\]} [::wobbl::read_text $path]]} {
+        set text [::wobbl::read_text $path]
+        if {[regexp {\[Ramp\]} $text] && ![regexp {\[(Rising|Falling) Waveform\]} $text]} {
             lappend plain [file tail $path]
         }
     }

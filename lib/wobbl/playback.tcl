@@ -43,12 +43,24 @@ proc ::wobbl::playback::check_column {column} {
     }
 }
 
-# the four table sources and C_comp of one column; gains names the factor of each driver
+# an Input model, which has no driver
+proc ::wobbl::playback::is_input {model} {
+    return [expr {[dict exists $model type] && [string equal -nocase [dict get $model type] Input]}]
+}
+
+# the table sources and C_comp of one column; gains names the factor of each driver
 proc ::wobbl::playback::driver_lines {model column gains} {
     variable tables
     check_column $column
+    set input [is_input $model]
     set lines {}
     foreach {table spec} $tables {
+        if {$input && $table in {pulldown pullup}} {
+            if {[dict exists $model tables $table]} {
+                ::wobbl::fail "model [dict get $model name] is an Input model and holds a $table table"
+            }
+            continue
+        }
         if {![dict exists $model tables $table]} {
             ::wobbl::fail "model [dict get $model name] has no $table table"
         }
@@ -66,10 +78,15 @@ proc ::wobbl::playback::driver_lines {model column gains} {
     if {![dict exists $model ccomp $column]} {
         ::wobbl::fail "model [dict get $model name] has no C_comp in its $column column"
     }
-    set ccomp [dict get $model ccomp $column]
-    # C_comp returns to the die rails, half to each driver reference, never to node 0
-    lappend lines "ccpd pad pdref [format %.6g [expr {$ccomp / 2}]]" \
-        "ccpu pad puref [format %.6g [expr {$ccomp / 2}]]"
+    set half [format %.6g [expr {[dict get $model ccomp $column] / 2}]]
+
+    # C_comp returns to the die rails, half to each reference, never to node 0;
+    # an Input model has no driver references and uses its clamp references
+    if {$input} {
+        lappend lines "ccgc pad gcref $half" "ccpc pad pcref $half"
+    } else {
+        lappend lines "ccpd pad pdref $half" "ccpu pad puref $half"
+    }
     return $lines
 }
 
@@ -345,19 +362,53 @@ proc ::wobbl::playback {cell} {
 }
 
 # off-grid pad voltages (mV, on the 5 mV grid between characterisation points)
-# where a state is compared with the netlist
-proc ::wobbl::playback::test_points {model vcc} {
+# where each of the cell's states is compared with the netlist
+proc ::wobbl::playback::test_points {model vcc states} {
     set first -3600
     set last 7200
-    set points [dict create low {} high {} off {}]
     set use {
         pulldown {pad {low}}
         pullup {rail {high}}
         gnd_clamp {pad {low high off}}
         power_clamp {rail {low high off}}
     }
+    if {[llength $states] == 0 || [llength [lsort -unique $states]] != [llength $states]} {
+        ::wobbl::fail "the states to test are low, high or off, each once, not '$states'"
+    }
+    foreach state $states {
+        if {$state ni {low high off}} {
+            ::wobbl::fail "the states to test are low, high or off, each once, not '$states'"
+        }
+    }
+
+    # the tables that the states use, and no table that they leave untested
+    set name [dict get $model name]
+    set used {}
     dict for {table spec} $use {
-        lassign $spec axis states
+        set wanted 0
+        foreach state [lindex $spec 1] {
+            if {$state in $states} {
+                set wanted 1
+            }
+        }
+        set held [dict exists $model tables $table]
+        if {$wanted && !$held} {
+            ::wobbl::fail "model $name has no $table table, which the [join $states {, }] states need"
+        }
+        if {$held && !$wanted} {
+            ::wobbl::fail "model $name has a $table table, which none of the [join $states {, }] states uses"
+        }
+        if {$wanted} {
+            lappend used $table
+        }
+    }
+
+    set points [dict create]
+    foreach state $states {
+        dict set points $state {}
+    }
+    foreach table $used {
+        lassign [dict get $use $table] axis table_states
         set rows [lmap volts [dict get $model tables $table axis] {expr {round($volts * 1000)}}]
         foreach left [lrange $rows 0 end-1] right [lrange $rows 1 end] {
             # the whole interval, or the part of it that this corner's pad range reaches
@@ -386,19 +437,24 @@ proc ::wobbl::playback::test_points {model vcc} {
                 continue
             }
             set mv [expr {$axis eq "pad" ? $middle : $vcc - $middle}]
-            foreach state $states {
-                dict lappend points $state $mv
+            foreach state $table_states {
+                if {$state in $states} {
+                    dict lappend points $state $mv
+                }
             }
         }
     }
+
     # both sides of the joins, 5 mV inside each end of the pad range,
-    # and the three-stated pad at 0 V and Vcc/2
-    foreach state {low high off} {
+    # and the undriven pad at 0 V and Vcc/2
+    foreach state $states {
         foreach mv [list -5 5 [expr {$vcc - 5}] [expr {$vcc + 5}] [expr {$first + 5}] [expr {$last - 5}]] {
             dict lappend points $state $mv
         }
     }
-    dict lappend points off 0 [expr {$vcc / 2}]
+    if {"off" in $states} {
+        dict lappend points off 0 [expr {$vcc / 2}]
+    }
     dict for {state list} $points {
         dict set points $state [lsort -integer -unique $list]
     }
@@ -462,4 +518,219 @@ proc ::wobbl::playback::check_returns {curves {tolerance 1e-6}} {
             }
         }
     }
+}
+
+# read a bench's DC dump by millivolt: the current into the pad, through each
+# I/O rail source, and the receiver output p2c where asked
+proc ::wobbl::playback::read_curves {result {receiver 0}} {
+    set place [expr {[dict exists $result dir] ? [dict get $result dir] : "a run"}]
+    if {![dict exists $result dumps iv.dat names] || ![dict exists $result dumps iv.dat rows]} {
+        ::wobbl::fail "no iv.dat dump with names and rows in $place"
+    }
+    set dump [dict get $result dumps iv.dat]
+    set vectors {pad i(vpad) iovdd i(viovdd) iovss i(viovss)}
+    if {$receiver} {
+        lappend vectors p2c v(p2c)
+    }
+    set columns [dict create]
+    foreach {quantity vector} $vectors {
+        set column [lsearch -exact [dict get $dump names] $vector]
+        if {$column < 1} {
+            ::wobbl::fail "no $vector column in $place"
+        }
+        dict set columns $quantity $column
+    }
+    set points [dict create]
+    foreach row [dict get $dump rows] {
+        if {[llength $row] != [llength [dict get $dump names]]} {
+            ::wobbl::fail "the iv.dat dump of $place is garbled: a row has [llength $row] fields"
+        }
+        foreach field $row {
+            if {![::wobbl::is_number $field]} {
+                ::wobbl::fail "the iv.dat dump of $place is garbled: it holds the field '$field'"
+            }
+        }
+        set mv [expr {round([lindex $row 0] * 1000)}]
+        if {abs([lindex $row 0] * 1000 - $mv) > 0.01 || $mv % 5} {
+            ::wobbl::fail "sweep point [lindex $row 0] V is off the 5 mV grid in $place"
+        }
+        dict set points pad $mv [expr {-[lindex $row [dict get $columns pad]]}]
+        foreach quantity [lrange [dict keys $columns] 1 end] {
+            dict set points $quantity $mv [lindex $row [dict get $columns $quantity]]
+        }
+    }
+    if {[dict size $points] == 0} {
+        ::wobbl::fail "the iv.dat dump of $place holds no rows"
+    }
+    return $points
+}
+
+# the suffix of each model's figures: none for a file with one model, else
+# the part of the model's name after its last _
+proc ::wobbl::playback::suffixes {models} {
+    set found [dict create]
+    if {[dict size $models] == 1} {
+        dict set found [lindex [dict keys $models] 0] ""
+        return $found
+    }
+    dict for {name model} $models {
+        set last [string last _ $name]
+        if {$last < 0 || $last == [string length $name] - 1} {
+            ::wobbl::fail "model $name of a file with [dict size $models] models has no part after a _\
+                to name its figures by"
+        }
+        set suffix _[string range $name [expr {$last + 1}] end]
+        dict for {other taken} $found {
+            if {$taken eq $suffix} {
+                ::wobbl::fail "models $other and $name would both print their figures as *$suffix"
+            }
+        }
+        dict set found $name $suffix
+    }
+    return $found
+}
+
+# a combined model, which keeps the clamp current in its pull tables
+proc ::wobbl::playback::is_combined {name} {
+    return [string match *_combined $name]
+}
+
+# the I-V judgement of one model: the worst error of each current, the figure
+# over the judged currents, and for a combined model the rail gap
+proc ::wobbl::playback::judge {name points netlist played vcc} {
+    set reference [dict map {state sweeps} $netlist {dict get $sweeps pad}]
+    set quantities [dict create]
+    foreach quantity {pad iovdd iovss} {
+        foreach side {netlist played} {
+            dict for {state sweeps} [set $side] {
+                if {![dict exists $sweeps $quantity]} {
+                    ::wobbl::fail "the $side sweep of the $state state has no $quantity current"
+                }
+            }
+        }
+        set netlist_side [dict map {state sweeps} $netlist {dict get $sweeps $quantity}]
+        set played_side [dict map {state sweeps} $played {dict get $sweeps $quantity}]
+        dict set quantities $quantity [dict merge [iv_error $points $netlist_side $played_side $vcc $reference] \
+            [dict create quantity $quantity]]
+    }
+    set candidates [list [dict get $quantities pad]]
+    set gaps {}
+    if {[is_combined $name]} {
+        # The combined model returns its clamp current through its pull tables,
+        # so its rails can match only where the opposite clamp carries nothing:
+        # the low state up to Vcc and the high state from 0 V.
+        lassign [combined_points $points $vcc] matched rest
+        foreach quantity {iovdd iovss} {
+            set netlist_side [dict map {state sweeps} $netlist {dict get $sweeps $quantity}]
+            set played_side [dict map {state sweeps} $played {dict get $sweeps $quantity}]
+            lappend candidates [dict merge [iv_error $matched $netlist_side $played_side $vcc $reference] \
+                [dict create quantity $quantity]]
+            if {[dict size $rest]} {
+                lappend gaps [dict merge [iv_error $rest $netlist_side $played_side $vcc $reference] \
+                    [dict create quantity $quantity]]
+            }
+        }
+    } else {
+        lappend candidates [dict get $quantities iovdd] [dict get $quantities iovss]
+    }
+    set result [dict create quantities $quantities]
+    foreach key {error rail_gap} records [list $candidates $gaps] {
+        set worst ""
+        foreach found $records {
+            if {$worst eq "" || [dict get $found error] > [dict get $worst error]} {
+                set worst $found
+            }
+        }
+        if {$worst ne ""} {
+            dict set result $key $worst
+        }
+    }
+    return $result
+}
+
+# the test points of a combined model whose rail currents are judged, and the rest
+proc ::wobbl::playback::combined_points {points vcc} {
+    set matched [dict create]
+    set rest [dict create]
+    dict for {state list} $points {
+        foreach mv $list {
+            set inside [expr {$state eq "low" ? $mv <= $vcc : $state eq "high" ? $mv >= 0 : 0}]
+            dict lappend [expr {$inside ? "matched" : "rest"}] $state $mv
+        }
+    }
+    return [list $matched $rest]
+}
+
+# the notes of one model's judgement: each current's worst, and the rail gap
+proc ::wobbl::playback::judge_lines {name column judged} {
+    set lines {}
+    dict for {quantity found} [dict get $judged quantities] {
+        lappend lines [format "note: model %s, %s, %s current: worst %.3f%% in the %s state at %.3f V\
+            (playback %.4f mA, netlist %.4f mA, of %.3f mA)" \
+            $name $column $quantity [dict get $found error] [dict get $found state] [expr {[dict get $found mv] / 1000.0}] \
+            [expr {[dict get $found playback] * 1e3}] [expr {[dict get $found netlist] * 1e3}] \
+            [expr {[dict get $found divisor] * 1e3}]]
+    }
+    if {[dict exists $judged rail_gap]} {
+        set gap [dict get $judged rail_gap]
+        lappend lines [format "note: model %s, %s, rail gap: where the opposite clamp conducts, the rails are not\
+            judged; the worst rail error there is %.3f%% in the %s current, %s state at %.3f V" $name $column [dict get $gap error] \
+            [dict get $gap quantity] [dict get $gap state] [expr {[dict get $gap mv] / 1000.0}]]
+    }
+    return $lines
+}
+
+# the pad voltage in mV at which p2c first rises through a level, by linear
+# interpolation between the sweep's points
+proc ::wobbl::playback::receiver_crossing {levels level} {
+    set points [lsort -integer [dict keys $levels]]
+    if {[llength $points] < 2} {
+        ::wobbl::fail "the netlist sweep has [llength $points] p2c points"
+    }
+    set first [lindex $points 0]
+    if {[dict get $levels $first] >= $level} {
+        ::wobbl::fail [format "p2c is already at %.4f V, above %.4f V, at the first pad voltage %.3f V" \
+            [dict get $levels $first] $level [expr {$first / 1000.0}]]
+    }
+    set previous $first
+    foreach mv [lrange $points 1 end] {
+        set value [dict get $levels $mv]
+        if {$value >= $level} {
+            set before [dict get $levels $previous]
+            return [expr {$previous + ($mv - $previous) * ($level - $before) / double($value - $before)}]
+        }
+        set previous $mv
+    }
+    ::wobbl::fail [format "p2c never rises to %.4f V on the netlist sweep" $level]
+}
+
+# p2c at the model's Vinl and Vinh on the netlist's sweep, in % of VDD, and
+# the gap of each threshold to the netlist's own 10% or 90% crossing
+proc ::wobbl::playback::vin_figures {model levels vdd} {
+    set name [dict get $model name]
+    if {![::wobbl::is_number $vdd] || $vdd <= 0} {
+        ::wobbl::fail "VDD must be a positive number of volts, not '$vdd'"
+    }
+    set found [dict create]
+    foreach key {vinl vinh} label {Vinl Vinh} share {0.1 0.9} {
+        if {![dict exists $model $key] || ![::wobbl::is_number [dict get $model $key]]} {
+            ::wobbl::fail "model $name has no $label"
+        }
+        set volts [dict get $model $key]
+        set mv [expr {round($volts * 1000)}]
+        if {abs($volts * 1000 - $mv) > 0.01 || $mv % 5} {
+            ::wobbl::fail "the $label of model $name, [format %g $volts] V, is off the 5 mV grid of the bench's sweep"
+        }
+        if {![dict exists $levels $mv]} {
+            ::wobbl::fail "the netlist sweep has no p2c at the $label of model $name, [format %g $volts] V"
+        }
+        set level [dict get $levels $mv]
+        set crossing [receiver_crossing $levels [expr {$share * $vdd}]]
+
+        # a positive gap puts the threshold on the safe side of the receiver
+        set gap [expr {$key eq "vinl" ? $crossing - $volts * 1000 : $volts * 1000 - $crossing}]
+        dict set found $key [dict create mv $mv p2c $level pct [expr {100.0 * $level / $vdd}] \
+            crossing $crossing gap $gap]
+    }
+    return $found
 }

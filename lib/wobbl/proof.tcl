@@ -6,6 +6,14 @@ namespace eval ::wobbl::proof {
     variable minimum_swing 0.1
     variable methods {least_squares two_fixture}
     variable percents {t20 20 t50 50 t80 80}
+    variable windows {
+        1 {termination_1v2 10e-9 series_line_5pf 40e-9 shunt_20pf 40e-9
+           series_line_10pf 40e-9 shunt_10pf 40e-9 line_end_half 40e-9}
+        10 {termination_1v2 10e-9 series_line_5pf 120e-9 shunt_20pf 60e-9
+            series_line_10pf 200e-9 shunt_10pf 60e-9 line_end_half 40e-9}
+    }
+    variable long_window 60e-9
+    variable long_reltol 1e-4
 }
 
 # the load scale of a file: its one fixture resistance over 50 ohm
@@ -43,10 +51,10 @@ proc ::wobbl::proof::ohms {value scale} {
 }
 
 # a series resistor into 0.5 ns of 50 ohm line ending in a capacitor of picofarads
-proc ::wobbl::proof::series_line {picofarads resistance} {
+proc ::wobbl::proof::series_line {picofarads resistance window} {
     set near line${picofarads}_near
     set far line${picofarads}_far
-    return [dict create name series_line_${picofarads}pf far $far line_delay 0.5e-9 window 40e-9 lines [join [list \
+    return [dict create name series_line_${picofarads}pf far $far line_delay 0.5e-9 window $window lines [join [list \
         "rseries pad $near $resistance" \
         "tline $near 0 $far 0 z0=50 td=0.5n" \
         "cload $far 0 ${picofarads}p"] \n]]
@@ -55,29 +63,56 @@ proc ::wobbl::proof::series_line {picofarads resistance} {
 # the unseen loads from the pad, resistances multiplied by the scale; the
 # line is no resistor and keeps its 50 ohm impedance at every scale
 proc ::wobbl::proof::loads {scale} {
+    variable windows
     if {![::wobbl::is_number $scale] || $scale <= 0} {
         ::wobbl::fail "the load scale must be a positive number, not $scale"
     }
+
+    # pick the windows of a known scale
+    set known ""
+    foreach key [dict keys $windows] {
+        if {abs($scale - $key) <= 1e-9 * $key} {
+            set known $key
+        }
+    }
+    if {$known eq ""} {
+        ::wobbl::fail "the unseen loads have windows for a scale of 1 (50 ohm fixtures) or 10 (500 ohm),\
+            not $scale"
+    }
+    set window [dict get $windows $known]
+
     return [list \
-        [dict create name termination_1v2 far pad line_delay 0 window 10e-9 lines [join [list \
+        [dict create name termination_1v2 far pad line_delay 0 window [dict get $window termination_1v2] lines [join [list \
             "rterm pad term_1v2 [ohms 100 $scale]" \
             "vterm term_1v2 0 1.2"] \n]] \
-        [series_line 5 [ohms 33 $scale]] \
-        [dict create name shunt_20pf far pad line_delay 0 window 40e-9 lines [join [list \
+        [series_line 5 [ohms 33 $scale] [dict get $window series_line_5pf]] \
+        [dict create name shunt_20pf far pad line_delay 0 window [dict get $window shunt_20pf] lines [join [list \
             "rshunt pad 0 [ohms 25 $scale]" \
             "cshunt pad 0 20p"] \n]] \
-        [series_line 10 [ohms 43 $scale]] \
-        [dict create name shunt_10pf far pad line_delay 0 window 40e-9 lines "cshunt pad 0 10p"] \
-        [dict create name line_end_half far end_far line_delay 0.5e-9 window 40e-9 lines [join [list \
+        [series_line 10 [ohms 43 $scale] [dict get $window series_line_10pf]] \
+        [dict create name shunt_10pf far pad line_delay 0 window [dict get $window shunt_10pf] lines "cshunt pad 0 10p"] \
+        [dict create name line_end_half far end_far line_delay 0.5e-9 window [dict get $window line_end_half] lines [join [list \
             "tline pad 0 end_far 0 z0=50 td=0.5n" \
             "rend end_far end_half [ohms 50 $scale]" \
             "vend end_half 0 {vddio / 2}"] \n]]]
 }
 
+# the options of a load's decks: ngspice-45 stops with "Timestep too small"
+# at the end of windows of 60 ns and more at its default reltol of 1e-3
+proc ::wobbl::proof::options {load} {
+    variable long_window
+    variable long_reltol
+    set lines [list [::wobbl::deck::options]]
+    if {[dict get $load window] >= $long_window * (1 - 1e-9)} {
+        lappend lines ".options reltol=$long_reltol"
+    }
+    return [join $lines \n]
+}
+
 # the netlist deck of one load and edge, on signoff's header and netlist
 proc ::wobbl::proof::netlist_job {label load inputs header netlist dut} {
     set deck [::wobbl::deck::fill bench_edge {} [dict create TITLE $label HEADER $header \
-        NETLIST_FILE $netlist INPUTS $inputs LOAD [dict get $load lines] DUT $dut \
+        NETLIST_FILE $netlist INPUTS $inputs LOAD [dict get $load lines] DUT $dut OPTIONS [options $load] \
         STEP $::wobbl::vt::step STOP [dict get $load window] VECTORS "v([dict get $load far])"]]
     return [dict create label $label kind tran dumps edge.dat deck $deck]
 }
@@ -89,7 +124,7 @@ proc ::wobbl::proof::playback_job {label load sense model column method} {
     set subckt [::wobbl::playback::edge_subckt $model $column $name $edges $method]
     set deck [::wobbl::deck::fill playback_edge {} [dict create TITLE $label SUBCKT $subckt \
         IOVDD [dict get $model voltage_range $column] LOAD [dict get $load lines] \
-        INSTANCE "xpb pad iovdd iovss iovss iovdd $name" OPTIONS [::wobbl::deck::options] \
+        INSTANCE "xpb pad iovdd iovss iovss iovdd $name" OPTIONS [options $load] \
         STEP $::wobbl::vt::step STOP [dict get $load window] VECTORS "v([dict get $load far])"]]
     return [dict create label $label kind tran dumps edge.dat deck $deck]
 }
@@ -230,4 +265,43 @@ proc ::wobbl::proof::worst {records figure} {
         }
     }
     return $found
+}
+
+# the playback differences of two models on each load and edge: the other
+# model's delay and 20% to 80% time less the first model's
+proc ::wobbl::proof::model_gaps {records first other} {
+    set sides [dict create]
+    foreach record $records {
+        foreach key {model load sense playback} {
+            if {![dict exists $record $key]} {
+                ::wobbl::fail "an edge record has no $key"
+            }
+        }
+        set model [dict get $record model]
+        if {$model ni [list $first $other]} {
+            continue
+        }
+        set edge [list [dict get $record load] [dict get $record sense]]
+        if {[dict exists $sides $edge $model]} {
+            ::wobbl::fail "model $model has two records of [join $edge { }]"
+        }
+        dict set sides $edge $model [dict get $record playback]
+    }
+    if {[dict size $sides] == 0} {
+        ::wobbl::fail "no edge of model $first or $other to compare"
+    }
+    set gaps {}
+    dict for {edge pair} $sides {
+        foreach model [list $first $other] {
+            if {![dict exists $pair $model]} {
+                ::wobbl::fail "model $model has no record of [join $edge { }] to compare"
+            }
+        }
+        lassign $edge load sense
+        set delay [expr {[dict get $pair $other delay] - [dict get $pair $first delay]}]
+        set transition [expr {[dict get $pair $other transition] - [dict get $pair $first transition]}]
+        lappend gaps [dict create load $load sense $sense delay $delay transition $transition \
+            delay_gap [expr {abs($delay)}] transition_gap [expr {abs($transition)}]]
+    }
+    return $gaps
 }

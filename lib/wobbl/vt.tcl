@@ -10,14 +10,28 @@ namespace eval ::wobbl::vt {
     variable settle 1e-3
     variable bound 0.001
     variable rows_max 100
-    variable sstl_window 80e-9
 }
 
-proc ::wobbl::vt::off_inputs {pad corner} {
-    if {[dict get $pad three_state]} {
-        return [::wobbl::iv::state_inputs $pad $corner off]
+# the deck values that hold a cell's driver off: three-stated, held off in the
+# forced-off copy for an output-only cell, or nothing to hold for an input cell
+proc ::wobbl::vt::off_values {pad corner} {
+    switch -- [dict get $pad kind] {
+        three-state - bidirectional {
+            return [dict create INPUTS [::wobbl::iv::state_inputs $pad $corner off]]
+        }
+        output {
+            set copy [::wobbl::kit::forced_off_copy]
+            if {[dict get $pad cell] ni [dict get $copy cells]} {
+                ::wobbl::fail "[dict get $pad cell]: the forced-off copy holds no driver of it to hold off"
+            }
+            return [dict create INPUTS "vc2p c2p 0 0" \
+                NETLIST ".include ../../kit/[file tail [dict get $copy path]]"]
+        }
+        input {
+            return [dict create INPUTS [::wobbl::iv::state_inputs $pad $corner off]]
+        }
     }
-    ::wobbl::fail "[dict get $pad cell]: C_comp of an output-only cell needs the forced-off netlist copy, which is not built yet"
+    ::wobbl::fail "[dict get $pad cell]: no off state is defined for a [dict get $pad kind] cell"
 }
 
 # C_comp with the driver off: AC admittance, and the charge of a slow ramp
@@ -30,18 +44,18 @@ proc ::wobbl::measure_ccomp {cell} {
     foreach name [corner_names] {
         set corner [corner $name]
         set bias [expr {[dict get $corner iovdd] / 2.0}]
-        set inputs [vt::off_inputs $pad $corner]
+        set off [vt::off_values $pad $corner]
         lappend jobs [dict create label "$cell $name ccomp-ac" kind ac prints {ccomp ciovss ciovdd} \
-            deck [deck::fill ccomp_ac $corner [dict create TITLE "$cell $name ccomp-ac" \
-                INPUTS $inputs DUT [deck::dut $pad] BIAS $bias FREQUENCY $vt::frequency]]]
+            deck [deck::fill ccomp_ac $corner [dict merge $off [dict create TITLE "$cell $name ccomp-ac" \
+                DUT [deck::dut $pad] BIAS $bias FREQUENCY $vt::frequency]]]]
         set start 1e-9
         set end [expr {$start + $vt::ramp_time}]
         set stop [expr {$end + 1e-9}]
         lappend jobs [dict create label "$cell $name ccomp-ramp" kind tran \
-            deck [deck::fill ccomp_ramp $corner [dict create TITLE "$cell $name ccomp-ramp" \
-                INPUTS $inputs DUT [deck::dut $pad] \
+            deck [deck::fill ccomp_ramp $corner [dict merge $off [dict create TITLE "$cell $name ccomp-ramp" \
+                DUT [deck::dut $pad] \
                 LOW [expr {$bias - $vt::ramp_swing / 2}] HIGH [expr {$bias + $vt::ramp_swing / 2}] \
-                START $start END $end STOP $stop FROM $start STEP $vt::step]]]
+                START $start END $end STOP $stop FROM $start STEP $vt::step]]]]
         lappend columns [dict get $corner column] [expr {$stop - $start}]
     }
     set results [runner::run $jobs]
@@ -146,10 +160,14 @@ proc ::wobbl::vt::edge_inputs {pad corner sense} {
 }
 
 # keep the fewest rows whose linear interpolation holds every column within
-# its share of that column's swing at every sample
-proc ::wobbl::vt::reduce {times columns} {
+# its share of that column's swing at every sample; with a cap of none the
+# rows are returned however many, for a candidate that is never written
+proc ::wobbl::vt::reduce {times columns {cap ""}} {
     variable bound
     variable rows_max
+    if {$cap eq ""} {
+        set cap $rows_max
+    }
     set count [llength $times]
     if {$count < 2} {
         ::wobbl::fail "a waveform needs two or more samples"
@@ -236,8 +254,8 @@ proc ::wobbl::vt::reduce {times columns} {
             set kept [lreplace $kept $position $position]
         }
     }
-    if {[llength $kept] > $rows_max} {
-        ::wobbl::fail "a waveform needs [llength $kept] rows, more than $rows_max, to stay within\
+    if {$cap ne "none" && [llength $kept] > $cap} {
+        ::wobbl::fail "a waveform needs [llength $kept] rows, more than $cap, to stay within\
             [expr {100 * $bound}]% of its swing"
     }
     return $kept
@@ -256,7 +274,12 @@ proc ::wobbl::vt::fixtures {corner resistance} {
 # the load of the SSTL noise reference, the same as the edge proof's: 43 ohm
 # series, 0.5 ns of 50 ohm line, 10 pF
 proc ::wobbl::vt::sstl_load {} {
-    return [::wobbl::proof::series_line 10 43]
+    foreach load [::wobbl::proof::loads 1] {
+        if {[dict get $load name] eq "series_line_10pf"} {
+            return $load
+        }
+    }
+    ::wobbl::fail "the edge proof has no series_line_10pf load"
 }
 
 # delay from the c2p 50% point and the 20% to 80% time of a far-end edge,
@@ -313,7 +336,7 @@ proc ::wobbl::measure_vt {cell} {
                 deck [deck::fill edge_far $corner [dict create TITLE $label \
                     INPUTS [vt::edge_inputs $pad $corner $sense] \
                     LOAD [dict get [vt::sstl_load] lines] FAR [dict get [vt::sstl_load] far] \
-                    DUT [deck::dut $pad] STEP $vt::step STOP $vt::sstl_window]]]
+                    DUT [deck::dut $pad] STEP $vt::step STOP [dict get $pad load_window]]]]
             lappend keys [list sstl $column $sense]
         }
     }
@@ -358,7 +381,8 @@ proc ::wobbl::measure_vt {cell} {
                 }
                 dict set columns $column $values
             }
-            if {[catch {vt::reduce $times $columns} kept]} {
+            # the cap of a written waveform is checked when it is written
+            if {[catch {vt::reduce $times $columns none} kept]} {
                 fail "measure_vt $cell $sense $fixture: [string map {{wobbl: } {}} $kept]"
             }
             set pairs [list sense [jstring $sense] fixture [jstring $fixture] \
@@ -368,7 +392,8 @@ proc ::wobbl::measure_vt {cell} {
                 lappend pairs $column [jnumbers [lmap index $kept {lindex [dict get $columns $column] $index}]]
             }
             lappend waveforms [jobject {*}$pairs]
-            lappend report [format "%-5s %-5s %3d rows, swing %s" $sense $fixture [llength $kept] \
+            set over [expr {[llength $kept] > $vt::rows_max ? " (over the $vt::rows_max of a written waveform)" : ""}]
+            lappend report [format "%-5s %-5s %3d rows%s, swing %s" $sense $fixture [llength $kept] $over \
                 [join [lmap column {typ min max} {
                     set values [dict get $columns $column]
                     format "%s %.3f V to %.3f V" $column [lindex $values 0] [lindex $values end]

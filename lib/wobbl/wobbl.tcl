@@ -93,7 +93,7 @@ proc ::wobbl::jarray {args} {
     return [json::write array {*}$args]
 }
 
-foreach part {kit deck runner pad iv vt ibis playback proof pending} {
+foreach part {kit deck runner pad iv vt ibis playback proof pending peer} {
     source [file join $::wobbl::libdir $part.tcl]
 }
 

@@ -1,10 +1,11 @@
 # wobbl
 
-wobbl characterises the output and bidirectional pads of the IHP SG13G2 I/O
-library (sg13g2_io) with ngspice and writes one IBIS model file per cell. Each
-model is played back in ngspice by a table-driven behavioural driver and held
-against the transistor netlist on voltages and loads that the tables never saw.
-The tool is written in Tcl 8.6 with tcllib.
+wobbl characterises six pads of the IHP SG13G2 I/O library (sg13g2_io) with
+ngspice and writes one IBIS model file per cell: three output-only cells
+(4 mA, 16 mA and 30 mA), a three-state and a bidirectional cell, and the input
+cell. Each model is played back in ngspice by a table-driven behavioural driver
+and held against the transistor netlist on voltages and loads that the tables
+never saw. The tool is written in Tcl 8.6 with tcllib.
 
 ## Commands
 
@@ -27,6 +28,7 @@ On a fresh machine each of these two commands does all the set-up it needs
 | the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) | netlists, corner libraries, `.spiceinit` |
 | `signoff` | the project's sign-off command; it is required |
 | tclsh 8.6 and tcllib | the tool itself |
+| python3 with venv, and PyPI | the peer parser pyibis-ami, installed by the set-up step |
 
 The flow works on `PDK=ihp-sg13g2` only and refuses any other kit with a
 message. The Makefile sets `PDK` for you.
@@ -47,10 +49,19 @@ edge limit on unseen loads, so the written files carry `[Ramp]` only, and the
 tables go into candidate files under `build/vt/`, which a sign-off bench plays
 back and reports in rows that gate nothing.
 
+An output-only file holds two models under a `[Model Selector]` named after the
+cell: the split model (listed first, the default), whose clamp tables come from
+the rail currents of the enabled sweeps, and the combined model, which keeps the
+clamp current in its pull tables and has zero clamp tables. The input cell is an
+IBIS Input model with its clamp tables, C_comp, Vinl and Vinh.
+
 ## Peer parser
 
-IBIS files will be read by pyibis-ami's parser as a peer. The PyPI package
-named `pybis` is an unrelated openBIS client and is not used.
+`make test` reads every file in `models/ibis/` with pyibis-ami's IBIS parser as
+a peer and lists every disagreement with wobbl's own reader in
+`build/report/peer.txt`, which `.ci/run` prints. The set-up step installs
+pyibis-ami at a pinned version into a virtual environment in `build/venv`. The
+PyPI package named `pybis` is an unrelated openBIS client and is not used.
 
 ## Layout
 
