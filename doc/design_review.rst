@@ -280,7 +280,8 @@ A second fresh reviewer, given the specification, the plan and the updated
      - Built, and narrowed by X2 below: the combined model is judged on the
        pad current, and on the rail currents where the opposite clamp carries
        nothing; its rail gap elsewhere is printed.
-     - ``playback-judge-combined``, ``playback-combined-points``; signoff run (``spec:iv_error_*_combined``).
+     - ``playback-judge-combined``, ``playback-combined-points``; signoff
+       run (``spec:iv_error_*_combined``).
    * - S2
      - The plan's extrapolated clamp split puts 32 mA of driver current into
        the POWER clamp (107% at typ).

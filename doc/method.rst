@@ -4,14 +4,17 @@ Method
 wobbl characterises a pad from the kit's SPICE netlist at three corners, writes
 its IBIS model, and proves the model by playing it back in ngspice against the
 same netlist. This page describes each measurement and gives the figures of the
-first two cells, sg13g2_IOPadInOut30mA and sg13g2_IOPadTriOut16mA.
+six cells: first sg13g2_IOPadInOut30mA and sg13g2_IOPadTriOut16mA, then the
+output-only and input cells.
 
 The figures below come from the default flow (``make flow``) and from
 ``signoff run signoff/wobbl.toml``, both run on 2026-12-20 with ngspice-45. The
 I-V, C_comp and receiver figures were first made on commit b5ca30a and are
 unchanged since. The V-t figures and the edge proof were made on the tree of
 commit 73d6393, by ``signoff run`` in this folder and again by ``.ci/run`` in a
-clean clone, which printed the same figures.
+clean clone, which printed the same figures. The figures of the other four cells,
+and those of the receiver thresholds on signoff's netlist, were made on the tree
+of commit 8d67b63.
 
 Corners
 -------
@@ -411,6 +414,166 @@ pending check fails when a written file without V-t tables is not listed so.
 The unit test ``proof-edge-limit`` holds the candidate tables to 5% on the two
 worst loads at typ and stands on the list of misses.
 
+Output-only and input cells
+---------------------------
+
+The figures of this section come from the default flow and from
+``signoff run signoff/wobbl.toml`` on the tree of commit 8d67b63, run on
+2026-12-20.
+
+sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA have no
+three-state. Each is swept low and high on the netlist copy and once more on
+the forced-off copy (``build/kit/sg13g2_io_forced_off.spi``), in which the
+cell's gate level shifter is replaced by sources that hold ``ngate`` at IOVSS
+and ``pgate`` at IOVDD. Two models are written under a ``[Model Selector]``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Pull tables
+     - Clamp tables
+   * - ``out30ma_split`` (first, the default)
+     - I_low and I_high less the reverse-engineered three-stated curve
+     - formed from that curve as for a three-state cell
+   * - ``out30ma_combined``
+     - I_low and I_high as swept, clamp current included
+     - zero over the whole axis
+
+The reverse-engineered three-stated curve is the IOVSS current of the high
+state plus the IOVDD current of the low state. Pad current that leaves through
+IOVSS while the pullup drives, or through IOVDD while the pulldown drives, has
+passed a clamp or an off transistor and never the driving transistor. The
+plan's extrapolation of the saturated driver past each rail, the method that
+the reference text on avoiding double counting of clamp data (IBIS users
+mailing list, "Avoiding Double Counting") suggests, is computed beside it for
+comparison. Both are held against the forced-off copy
+(``build/report/split/CELL.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Column
+     - Rail-current curve, worst outside the rails
+     - Extrapolated curve, worst outside the rails
+     - Clamp current at 7.2 V (forced-off copy)
+   * - sg13g2_IOPadOut4mA
+     - typ / min / max
+     - 0.025 / 0.007 / 0.040 uA
+     - 4.27 / 2.54 / 6.14 mA
+     - 27.5 / 28.9 / 26.2 mA
+   * - sg13g2_IOPadOut16mA
+     - typ / min / max
+     - 0.102 / 0.034 / 0.158 uA
+     - 17.1 / 10.1 / 24.6 mA
+     - 105.7 / 110.8 / 101.1 mA
+   * - sg13g2_IOPadOut30mA
+     - typ / min / max
+     - 0.190 / 0.065 / 0.296 uA
+     - 32.0 / 19.0 / 46.0 mA
+     - 196.8 / 206.4 / 188.4 mA
+
+Inside the rails both curves are within 5 nA of the forced-off copy. The
+extrapolation misses outside them because the driver is not saturated past the
+rail: its current keeps rising, and the extrapolation books that rise as clamp
+current, on the other rail. A split built from it would fail the bench's rail
+currents, so it is reported and not written. The three-stated sweep of
+sg13g2_IOPadTriOut16mA, which holds the same clamp devices, agrees with the
+forced-off copy of sg13g2_IOPadOut16mA within 1.0 nA at every corner.
+
+The two models of a cell differ in their tables only by the clamp current:
+inside the rails by under 5 nA, outside by the clamp current itself (the last
+column above for the pull tables). Their DC states add up to the same sweeps,
+and their playbacks on the six unseen loads of the edge bench differ by at most
+0.06 ps in delay and 0.04 ps in 20% to 80% time at every corner of the 16 mA
+and 30 mA cells, and by at most 0.19 ps and 0.18 ps on the 4 mA cell. None of those loads
+drives the pad past a rail, so no clamp conducts. The models part where the
+pad passes a rail or the rails move under the driver, which is what the ring
+study measures.
+
+The rows of the written tables were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Pulldown
+     - Pullup
+     - GND clamp
+     - POWER clamp
+   * - ``out4ma_split`` / ``out4ma_combined``
+     - 52 / 65
+     - 40 / 50
+     - 21 / 6
+     - 33 / 6
+   * - ``out16ma_split`` / ``out16ma_combined``
+     - 50 / 62
+     - 38 / 50
+     - 36 / 6
+     - 56 / 6
+   * - ``out30ma_split`` / ``out30ma_combined``
+     - 50 / 61
+     - 39 / 50
+     - 52 / 6
+     - 89 / 6
+   * - ``in``
+     - none
+     - none
+     - 11
+     - 11
+
+The files are 16,732 bytes (4 mA), 18,470 bytes (16 mA), 21,012 bytes (30 mA)
+and 2,572 bytes (input). With the V-t tables of the split model they would be
+47,305, 43,522 and 43,306 bytes. The combined model would then keep
+``[Ramp]`` alone, because both models' tables take a file past 50 KB.
+
+C_comp of the output-only cells is taken on the forced-off copy, and that of
+sg13g2_IOPadIn on its undriven pad:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - typ (pF)
+     - min (pF)
+     - max (pF)
+     - Ramp charge apart, worst
+   * - sg13g2_IOPadOut4mA
+     - 0.1054
+     - 0.1098
+     - 0.1005
+     - 0.55%
+   * - sg13g2_IOPadOut16mA
+     - 0.1541
+     - 0.1613
+     - 0.1470
+     - 0.37%
+   * - sg13g2_IOPadOut30mA
+     - 0.2109
+     - 0.2214
+     - 0.2012
+     - 0.24%
+   * - sg13g2_IOPadIn
+     - 0.1053
+     - 0.1086
+     - 0.1014
+     - 0.55%
+
+The columns here are the corners' own values; the file sorts them.
+
+The 4 mA cell uses fixtures of 500 ohm and unseen loads with resistances ten
+times larger, with windows from 10 ns to 200 ns. Its SSTL recording runs
+200 ns. At typ it rises 1.042 V in 184 ps and falls 1.074 V in 175 ps into
+500 ohm. Its falling waveform into 500 ohm to IOVDD needs 101 rows under the
+0.1% bound, one more than a written waveform may keep. The candidate keeps all
+101, and the writer would refuse that waveform.
+
+sg13g2_IOPadIn is swept undriven with ``p2c`` observed. Its clamp tables
+follow the rule of the three-stated state. Its receiver gives the same
+thresholds as that of sg13g2_IOPadInOut30mA, Vinl = 0.560 V and
+Vinh = 0.620 V.
+
 Proof
 -----
 
@@ -454,7 +617,64 @@ gate nothing, because those tables are left out of the written files.
      - 0.490
      - 0.011
 
-The limit of both figures is 5%. The I-V error sits near the reduction bound of
+The output-only cells print each figure per model, and the combined model's
+rail currents are judged only in the low state up to Vcc and the high state
+from 0 V, where the opposite clamp carries nothing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Column
+     - iv_error_pct split / combined
+     - ramp_error_pct
+   * - sg13g2_IOPadOut4mA
+     - typ / min / max
+     - 0.472 / 0.450, 0.482 / 0.456, 0.478 / 0.472
+     - 0.004, 0.013, 0.039
+   * - sg13g2_IOPadOut16mA
+     - typ / min / max
+     - 0.482 / 0.463, 0.501 / 0.458, 0.490 / 0.488
+     - 0.010, 0.016, 0.009
+   * - sg13g2_IOPadOut30mA
+     - typ / min / max
+     - 0.473 / 0.520, 0.506 / 0.456, 0.477 / 0.493
+     - 0.003, 0.010, 0.007
+   * - sg13g2_IOPadIn
+     - typ / min / max
+     - 0.377, 0.324, 0.430
+     - none (no driver)
+
+The two models of a cell carry the same ``[Ramp]``, so their ramp figures are
+equal. Outside those half-ranges the combined model's rail currents are off by
+413% to 1221% of the state's peak (its rail gap, printed as a note), which is the
+clamp current that it returns through the driver's rail.
+
+The thresholds of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA are held against
+the netlist's own ``p2c`` crossings at every corner. ``vinl_gap_mv`` is the 10%
+crossing less Vinl and ``vinh_gap_mv`` is Vinh less the 90% crossing, each
+within 0 mV to 100 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - vinl_gap_mv
+     - vinh_gap_mv
+   * - typ
+     - 25.5
+     - 30.3
+   * - min
+     - 0.03
+     - 55.6
+   * - max
+     - 50.5
+     - 5.2
+
+Both cells give the same gaps, because they hold the same receiver. The min
+corner sets Vinl and the max corner sets Vinh, so those gaps are smallest.
+
+The limit of the I-V and ramp figures is 5%. The I-V error sits near the reduction bound of
 0.5%, so nearly all of it is the row reduction and not the playback. The ramp
 error is only the rounding of the written fractions, because the bench repeats
 the characterisation edges on the same netlist.
@@ -482,3 +702,13 @@ The planted faults fail their rows by far:
    * - rising and falling ``[Ramp]`` swapped
      - ``ramp_error_inout30ma``
      - 18.0%
+   * - rising and falling V-t edges swapped on the 30 mA pad
+     - ``ramp_error_out30ma_split``
+     - 66.9%
+   * - pulldown transistor length doubled, on the 30 mA pad
+     - ``iv_error_out30ma_split``
+     - 194.7%
+
+The V-t tables are left out of the written files, so the swapped edges reach
+the file through ``[Ramp]``, which is taken from the same edges. The edge figure
+of the candidate tables, which the plan names for this fault, gates nothing.
