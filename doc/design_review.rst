@@ -459,8 +459,8 @@ bound of 10%, and worked W1 to W7.
    * - W7
      - Both files carry L_pkg 5.3 nH; the plan's model is die-level.
      - low
-     - Open: the same as finding 14 below.
-     - ``signoff/pending`` ``ibis:package_die_level``.
+     - Fixed with finding 14 below.
+     - ``ibis-package-die-level``.
 
 Review of the first landing
 ---------------------------
@@ -479,9 +479,12 @@ Review of the first landing
        of the SSTL noise reference. A user who adds the shuttle's package counts
        it twice, and with zero R_pkg the lead and C_comp ring near 4.6 GHz.
      - medium
-     - Open: the die-level ``[Package]`` with zeros, and the 5.3 nH on the
-       ring's supply pins, come with the ring study.
-     - ``signoff/pending`` ``ibis:package_die_level``.
+     - Fixed: ``[Package]`` holds zero R_pkg, L_pkg and C_pkg with a comment
+       that the user adds the package, and the committed files were written
+       again. The 5.3 nH goes on the supply pins of the ring study, which is
+       not built yet.
+     - ``ibis-package-die-level``; the study's N = 1 second calculation
+       waits under ``signoff/pending`` ``study:method_b``.
 
 Review of the output-only and input cells
 -----------------------------------------
@@ -547,3 +550,81 @@ runs before the benches of these cells were finished.
      - low
      - Corrected.
      - ``output-sweep-out30``.
+
+Review of the ring study plan
+-----------------------------
+
+A fresh reviewer, given the specification, the plan's ring study and the
+study's issue only, worked these cases with short ngspice runs on the kit
+before any of the study was built. The fixes are written into
+``doc/plan_changes.rst`` (Ring study).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Y1
+     - Any series L per pad pitch in the ring (50 pH tried) stops ngspice with
+       "Timestep too small" at a supply pad's IOVSS node, with exit status 0.
+     - high
+     - The ring is resistive per pitch; the pins keep 5.3 nH. The runner
+       still reads the log for that message.
+     - Not built yet: ``signoff/pending`` ``study:method_b``.
+   * - Y2
+     - The issue's CI sample costs about 92 minutes of CPU time, over
+       45 minutes of wall time on two cores.
+     - high
+     - A smaller sample: one trial of N = 1, 4 and 8 at typ and N = 1 at min
+       and max, with Methods A and C at every corner.
+     - Not built yet: ``signoff/pending`` ``study:method_b``.
+   * - Y3
+     - The rising-edge peak di/dt of the raw samples is the level shifter's
+       current step at the corner of the input ramp; it doubles from a 10 ps
+       to a 5 ps step.
+     - high
+     - Peak di/dt is the largest 20 ps slope after the input ramp has ended.
+     - Not built yet: ``signoff/pending`` ``study:method_a``.
+   * - Y4
+     - A quiet driver held low sees 11 mV of a 384 mV supply droop.
+     - medium
+     - The quiet driver is held high for the rising edges.
+     - Not built yet: ``signoff/pending`` ``study:method_b``.
+   * - Y5
+     - The quiet pad and the quiet line's far end differ by a factor of 1.7.
+     - medium
+     - The figure is the far end against board ground, with the pad's value
+       printed beside it.
+     - Not built yet: ``signoff/pending`` ``study:report``.
+   * - Y6
+     - Method A is not an upper bound at N = 1 (A/B = 0.81).
+     - medium
+     - Stated in the plan and to be stated in the report.
+     - Not built yet: ``signoff/pending`` ``study:report``.
+   * - Y7
+     - The N = 1 second calculation passes a planted doubled inductance if it
+       reads L from the value the patch scales.
+     - medium
+     - The calculation uses the study's own constant; limit 5%.
+     - Not built yet: ``signoff/pending`` ``study:method_b``.
+   * - Y8
+     - Method C's 10 ns window is short at Vcc/2, and 0.1 V steps never land on
+       Vcc/2.
+     - medium
+     - A 20 ns window, and Vcc/2 itself as the last step.
+     - Not built yet: ``signoff/pending`` ``study:method_c``.
+   * - Y9
+     - At typ every Method C root of N = 1 to 16 lies inside the curve, so the
+       miss path runs only in a unit test.
+     - low
+     - The plan's sentence is reworded; the unit test stays.
+     - Not built yet: ``signoff/pending`` ``study:method_c``.
+   * - Y10
+     - TopMetal2 alone ignores the lower metals in parallel.
+     - low
+     - The report states which layer is counted.
+     - Not built yet: ``signoff/pending`` ``study:report``.

@@ -547,3 +547,14 @@ test ibis-candidate-lines {a candidate is held to its line length only; a writte
     list [wobbl::ibis::check_lines test.ibs $text] [testing::error_of {wobbl::ibis::check test.ibs $text}] \
         [testing::error_of {wobbl::ibis::check_lines test.ibs "[string repeat x 80]\n"}]
 } -match glob -result {60000 {wobbl: test.ibs would be 60000 bytes, not under 50000} {wobbl: test.ibs line 1 has 80 characters*}}
+
+test ibis-package-die-level {[Package] holds zero R_pkg, L_pkg and C_pkg in every column and tells the user to add the package} -body {
+    set text [wobbl::ibis::file_text sg13g2_IOPadOut30mA [ibistest::selector_pair] {}]
+    set found {}
+    foreach name {R_pkg L_pkg C_pkg} {
+        regexp -line "^$name\\s+(.*)$" $text -> values
+        lappend found $name [regexp -all -inline {\S+} $values]
+    }
+    list $found [regexp -line {^\| The model is die-level: add the package of your shuttle to it\.$} $text] \
+        [regexp {nH} $text]
+} -result {{R_pkg {0 0 0} L_pkg {0 0 0} C_pkg {0 0 0}} 1 0}

@@ -4,7 +4,6 @@ namespace eval ::wobbl::ibis {
     variable version 5.0
     variable line_max 80
     variable bytes_max 50000
-    variable l_pkg 5.3e-9
     variable keywords {
         pulldown {[Pulldown]} pullup {[Pullup]}
         gnd_clamp {[GND Clamp]} power_clamp {[POWER Clamp]}
@@ -180,7 +179,6 @@ proc ::wobbl::ibis::waveform_lines {waveform} {
 # the whole file of one cell
 proc ::wobbl::ibis::file_text {cell models notes} {
     variable version
-    variable l_pkg
     set name [string tolower $cell].ibs
     set lines [list "\[IBIS Ver\]      $version" \
         "\[File Name\]     $name" \
@@ -193,16 +191,14 @@ proc ::wobbl::ibis::file_text {cell models notes} {
         lappend lines "                $note"
     }
     set widths {16 12 12 12}
-    set pkg [format %.1fnH [expr {$l_pkg * 1e9}]]
     lappend lines | \
         "\[Component\]     $cell" \
         "\[Manufacturer\]  IHP SG13G2 open PDK (sg13g2_io)" \
         "\[Package\]" \
-        "| Only the lead inductance of the SSTL noise reference is carried;" \
-        "| R_pkg and C_pkg are zero." \
+        "| The model is die-level: add the package of your shuttle to it." \
         [row {{| variable} typ min max} $widths] \
         [row {R_pkg 0 0 0} $widths] \
-        [row [list L_pkg $pkg $pkg $pkg] $widths] \
+        [row {L_pkg 0 0 0} $widths] \
         [row {C_pkg 0 0 0} $widths] \
         | \
         [row {{[Pin]} signal_name model_name} {8 14 20}]
