@@ -5,10 +5,13 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 TCLSH ?= tclsh
 
-.PHONY: flow setup test signoff clean
+.PHONY: flow study setup test signoff clean
 
 flow: setup
 	$(TCLSH) bin/wobbl flows/sg13g2_io.tcl
+
+study: setup
+	$(TCLSH) bin/wobbl flows/study.tcl
 
 test: setup
 	$(TCLSH) tests/all.tcl

@@ -555,9 +555,11 @@ Review of the ring study plan
 -----------------------------
 
 A fresh reviewer, given the specification, the plan's ring study and the
-study's issue only, worked these cases with short ngspice runs on the kit
-before any of the study was built. The fixes are written into
-``doc/plan_changes.rst`` (Ring study).
+study's issue only, worked cases Y1 to Y10 with short ngspice runs on the kit
+before any of the study was built. The plan was then changed
+(``doc/plan_changes.rst``, Ring study), and a second fresh reviewer, given the
+specification, the plan, the issue and the changed section, worked Z1 to Z6
+before it was built. Z2 and Z6 reverse two of the first fixes.
 
 .. list-table::
    :header-rows: 1
@@ -574,57 +576,98 @@ before any of the study was built. The fixes are written into
      - high
      - The ring is resistive per pitch; the pins keep 5.3 nH. The runner
        still reads the log for that message.
-     - Not built yet: ``signoff/pending`` ``study:method_b``.
+     - ``study-ring-lines``; ``runner-log-errors``; signoff run (study
+       benches).
    * - Y2
-     - The issue's CI sample costs about 92 minutes of CPU time, over
-       45 minutes of wall time on two cores.
+     - The issue's sample of three trials costs about 92 minutes of CPU time.
      - high
-     - A smaller sample: one trial of N = 1, 4 and 8 at typ and N = 1 at min
-       and max, with Methods A and C at every corner.
-     - Not built yet: ``signoff/pending`` ``study:method_b``.
+     - One trial (see Z2).
+     - ``.ci/run`` step times.
    * - Y3
      - The rising-edge peak di/dt of the raw samples is the level shifter's
        current step at the corner of the input ramp; it doubles from a 10 ps
        to a 5 ps step.
      - high
-     - Peak di/dt is the largest 20 ps slope after the input ramp has ended.
-     - Not built yet: ``signoff/pending`` ``study:method_a``.
+     - Peak di/dt is the largest 20 ps slope.
+     - ``bounce-slope-*`` in ``tests/bounce.test``; ``study-driver-point``.
    * - Y4
      - A quiet driver held low sees 11 mV of a 384 mV supply droop.
      - medium
-     - The quiet driver is held high for the rising edges.
-     - Not built yet: ``signoff/pending`` ``study:method_b``.
+     - First fixed by holding it high on rising edges, then reverted by Z6:
+       it is held low as specified, and the droop is measured on the rail.
+     - ``study-ring-lines``.
    * - Y5
      - The quiet pad and the quiet line's far end differ by a factor of 1.7.
      - medium
-     - The figure is the far end against board ground, with the pad's value
-       printed beside it.
-     - Not built yet: ``signoff/pending`` ``study:report``.
+     - The figure is the far end against board ground; the pad's excursion is
+       kept beside it in the results.
+     - ``build/report/study.txt``.
    * - Y6
      - Method A is not an upper bound at N = 1 (A/B = 0.81).
      - medium
-     - Stated in the plan and to be stated in the report.
-     - Not built yet: ``signoff/pending`` ``study:report``.
+     - Stated in the plan and in the report (A/B 0.811 at N = 1 in the CI
+       sample at typ).
+     - signoff run (goal ``ab_ratio_n1_fall``).
    * - Y7
      - The N = 1 second calculation passes a planted doubled inductance if it
        reads L from the value the patch scales.
      - medium
-     - The calculation uses the study's own constant; limit 5%.
-     - Not built yet: ``signoff/pending`` ``study:method_b``.
+     - The calculation reads the ring's definition; the patch changes the value
+       filled into the deck. Limit 5%.
+     - signoff run (``spec:calculation_error_study``, fault
+       ``ground_inductance_doubled``); ``bounce-second-*``.
    * - Y8
      - Method C's 10 ns window is short at Vcc/2, and 0.1 V steps never land on
        Vcc/2.
      - medium
-     - A 20 ns window, and Vcc/2 itself as the last step.
-     - Not built yet: ``signoff/pending`` ``study:method_c``.
+     - A 20 ns window, and Vcc/2 itself as the last step (see Z3).
+     - ``study-steps``, ``study-driver-point``.
    * - Y9
      - At typ every Method C root of N = 1 to 16 lies inside the curve, so the
        miss path runs only in a unit test.
      - low
      - The plan's sentence is reworded; the unit test stays.
-     - Not built yet: ``signoff/pending`` ``study:method_c``.
+     - ``bounce-solve-c-*`` in ``tests/bounce.test``.
    * - Y10
      - TopMetal2 alone ignores the lower metals in parallel.
      - low
-     - The report states which layer is counted.
-     - Not built yet: ``signoff/pending`` ``study:report``.
+     - The plan and the report state which layer is counted.
+     - ``study-pitch-resistance``; ``build/report/study.txt``.
+   * - Z1
+     - The plan's reason for the resistive ring misstated which damped rings
+       fail; where one runs (N = 16, 0.5 ohm), the resistive ring is 1.4% lower
+       in bounce and 2.3% lower in quiet-line peak.
+     - low
+     - Reason corrected with those figures.
+     - ``doc/plan_changes.rst``.
+   * - Z2
+     - The plan cut the sample by N at min and max, which the issue does not
+       allow, while one trial of N = 1, 4 and 8 at all corners fits.
+     - medium
+     - One trial at all three corners. The check of the N = 1 calculation has a
+       bench of its own, and each planted fault of the models rebuilds only its
+       cell, so that CI keeps within its hour.
+     - ``.ci/run`` on two cores; ``study-flow-cells``.
+   * - Z3
+     - Method C does not settle at min at Vcc/2 within 20 ns.
+     - medium
+     - Only the far end's crossing of the level halfway to its rail is needed,
+       and a run without it fails.
+     - ``study-driver-point``.
+   * - Z4
+     - "After the c2p ramp of the first edge" excludes nothing useful once
+       drivers are delayed.
+     - low
+     - The 20 ps slope is taken over the whole window.
+     - ``study-driver-point``.
+   * - Z5
+     - The 5% limit's reasons quoted the raw derivative and the wrong ring.
+     - low
+     - The reasons are the 20 ps slope's figures at N = 1; the error is taken
+       against the calculated value.
+     - signoff run (``spec:calculation_error_study``).
+   * - Z6
+     - A quiet driver held high on rising edges contradicts the specification.
+     - low
+     - Held low on both edges.
+     - ``study-ring-lines``.

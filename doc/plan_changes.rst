@@ -383,10 +383,10 @@ them in the split model alone, and its size is checked and printed.
 Ring study
 ----------
 
-The plan gives the ring, the three methods and the report. A review of the plan
-and of the study's issue, with short ngspice runs on the kit, found cases that
-the plan does not settle (findings Y1 to Y10 in ``doc/design_review.rst``). The
-built study fills them as follows.
+The plan gives the ring, the three methods and the report. Two reviews of the
+plan and of the study's issue, with short ngspice runs on the kit, found cases
+that the plan does not settle (findings Y1 to Y10 and Z1 to Z6 in
+``doc/design_review.rst``). The built study fills them as follows.
 
 The ring
 ~~~~~~~~
@@ -394,8 +394,8 @@ The ring
 * The row is, from left to right: an IOVDD pad (sg13g2_IOPadIOVdd), an IOVSS
   pad (sg13g2_IOPadIOVss), the switching drivers with the quiet driver in the
   middle, an IOVSS pad and an IOVDD pad. Each supply pad's own supply pin has
-  LVDD = 5.3 nH to the ideal board supply. Core VDD is an ideal 1.2 V source
-  at each corner's VDD, and core VSS is board ground.
+  LVDD = 5.3 nH to the ideal board supply. Core VDD is an ideal source at each
+  corner's VDD, and core VSS is board ground.
 * The ring is a series resistance per pad pitch on IOVDD and on IOVSS. The pad
   pitch is 80 um (the cells' width in the kit's LEF). The resistance is that of
   TopMetal2 alone, 11 mOhm per square (RSTM2, target value, SG13G2 Process
@@ -404,17 +404,17 @@ The ring
   sg13g2_IOPadOut30mA (45 um of IOVDD and 50 um of IOVSS, from the kit's LEF):
   19.6 mOhm per pitch on IOVDD and 17.6 mOhm on IOVSS. The lower metals in
   parallel would lower it, and either value is small against the pins.
-* The ring has no inductance per pitch. With any series L per pitch (50 pH was
-  tried), ngspice-45 stops with "Timestep too small" at a supply pad's IOVSS
-  node, at N = 1 undamped and at N = 8 or 16 with a parallel damping resistor,
-  while the exit status stays 0. Two 5.3 nH ground pins in parallel are
-  2.65 nH, and a ring of 50 pH per pitch would add about 0.08 nH at the middle
-  of a row of 16, so the ring is modelled by its resistance and the study says
-  so. The runner's check of the log for that message stays, because the exit
-  status does not show it.
-* The quiet driver is held low for the falling edges, where it shows the
-  ground bounce, and high for the rising edges, where it shows the supply droop
-  (held low it would see only 11 mV of a 384 mV droop at N = 8).
+* The ring has no inductance per pitch. With a series L of 50 pH per pitch,
+  ngspice-45 stops with "Timestep too small" at a supply pad's IOVSS node at
+  N = 1 undamped, at N = 8 with 0.5 ohm across each L and at N = 16 with 2 ohm,
+  while its exit status stays 0. Where a damped ring does run (N = 16 with
+  0.5 ohm), the resistive ring gives a bounce 1.4% lower (0.968 V against
+  0.982 V) and a quiet-line peak 2.3% lower, at typ on falling edges. The
+  report states this. The runner's check of the log for that message stays,
+  because the exit status does not show it.
+* The quiet driver is held low on both edges, as the specification says. On
+  rising edges it therefore shows little of the supply droop (11 mV of 384 mV at
+  N = 8 in the first review's runs); the droop itself is measured on the rail.
 * One ngspice run is one ring with one edge (all falling or all rising). The
   window is 10 ns with the edges from 1 ns, and the output step is 10 ps: on a
   ring of N = 4, a 5 ps step moves the peak bounce by 0.03 mV.
@@ -427,14 +427,14 @@ What is measured
   IOVDD less the on-die IOVDD at the quiet driver, its peak.
 * Quiet-line peak: the far end of the quiet output's line against board
   ground, as the largest excursion from its level before the edges, with its
-  sign. The quiet pad's own excursion is printed beside it, because the two
-  differ by a factor of about 1.7 (0.712 V at the pad against 0.419 V at the far
-  end at N = 16, falling).
-* Peak di/dt is the largest slope of a current over 20 ps, taken after the
-  ``c2p`` ramp of the first edge has ended. The slope of the raw samples picks
-  up the step of the level shifter's current at the corner of the input ramp on
-  the rising edge, which doubles when the output step is halved; the 20 ps slope
-  after the ramp does not.
+  sign. The quiet pad's own excursion is kept beside it, because the two differ
+  by a factor of about 1.7 (0.712 V at the pad against 0.419 V at the far end at
+  N = 16, falling).
+* Peak di/dt is the largest slope of a current over 20 ps, over the whole
+  window. The slope between raw samples picks up the level shifter's current
+  step at the corner of the input ramp on the rising edge, which doubles when
+  the output step is halved. The 20 ps slope gives the same peak at 5 ps and
+  10 ps steps on both edges at the three corners.
 
 The methods
 ~~~~~~~~~~~
@@ -446,37 +446,40 @@ The methods
   single driver's current shifted by each driver's delay. Method A is not an
   upper bound: at N = 1 the ring's supply pad cells ring with the pin
   inductance and the ring's ground current rises faster than the single
-  driver's, so A/B is below 1 there (0.81 at typ in the review's runs).
+  driver's, so A/B is below 1 there.
 * Method C steps the raised IOVSS (falling) or the lowered IOVDD (rising) of
   one driver from 0 V to Vcc/2 in 0.1 V steps, with Vcc/2 itself as the last
-  step, and records the peak di/dt and the delay at each step. Its window is
-  20 ns, because at Vcc/2 the rising far end crosses 50% only after 8 ns. The
-  root of v = L N di/dt(v), with L = 2.65 nH, is found on the piecewise linear
-  curve. A root past the last step is reported as a miss for that N with the
-  last point, never extrapolated. At typ every root of N = 1 to 16 lies inside
-  the curve (1.07 V at N = 16 in the review's runs), so the miss is exercised by
-  a unit test.
+  step, and records the peak di/dt and the delay at each step. The window is
+  20 ns. The far end has no DC load, so it ends on the driving rail, and its
+  50% level is taken halfway from its start to that rail. At min and Vcc/2 the
+  far end is still off the rail at 20 ns, so only its crossing of that level is
+  required, and a run without it fails. The root of v = L N di/dt(v), with
+  L = 2.65 nH, is found on the piecewise linear curve. A root past the last step
+  is reported as a miss for that N with the last point, never extrapolated.
 * Method B is the ring, per trial.
 
 Second calculation at N = 1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bounce of the ring at N = 1 is compared with (L / 2) times the peak slope
-of the summed current of the two ground pins from the same run, where L is the
-study's own constant of 5.3 nH and not the value filled into the deck. The
-error limit is 5%: at N = 1 the two differ by 0.03% on the resistive ring, the
-resistance being the only term the calculation leaves out, and by 2.9% at
-N = 16 with a 50 pH ring. A planted patch that doubles the ground pins'
-inductance in the deck and leaves the constant alone gives about 100%.
+The bounce of the ring at N = 1 on falling edges is compared with (L / 2)
+times the peak 20 ps slope of the summed current of the two ground pins from
+the same run. L is the pin inductance of the ring's definition, not the value
+that is filled into the deck. The error is taken against the calculated value.
+The limit is 5%: the resistive ring is the only term that the calculation leaves
+out, and the second review measured -0.51% (typ), -0.11% (max), -0.53% on the
+supply pins of a rising edge, and -1.01% on a ring with 50 pH per pitch. A
+planted patch that fills twice the inductance into the ground pins and leaves
+the definition alone gives about 100%. The check runs in a bench of its own, so
+that the planted fault simulates one ring per corner and not the whole sample.
 
 The CI sample
 ~~~~~~~~~~~~~
 
-One ring costs about 50 s of CPU time for the four supply pads plus about 12 s
-per driver at typ (66 s at N = 1, 81 s at N = 4, 160 s at N = 8), with one
-thread. The issue's sample (N = 1, 4 and 8, three trials, both edges, three
-corners) would take about 92 minutes of CPU time, over 45 minutes of wall time
-on two cores, where the rest of CI already takes 34 minutes. The sample is
-therefore one trial of N = 1, 4 and 8 for both edges at typ, and N = 1 for both
-edges at min and max, with Methods A and C at every corner. The full study runs
-20 trials of every N at typ.
+At typ one ring costs 70 s to 100 s of CPU time at N = 1 and about 160 s at
+N = 4 and at N = 8 here, with one thread. One trial of N = 1, 4 and 8 for both
+edges, with Methods A and C, costs about 16 minutes of CPU time per corner. The
+sample is one trial of N = 1, 4 and 8, both edges, at each of signoff's three
+corners, with Methods A and C: the issue's sample, shrunk by trial count alone.
+To keep CI within its hour on two cores, each planted fault of the models
+rebuilds only the cell that it touches (``WOBBL_CELLS`` in the default flow).
+The full study runs 20 trials of every N at typ.

@@ -2,7 +2,7 @@
 
 namespace eval ::corners_test {
     variable limits [file join $::wobbl::root signoff wobbl.limits.toml]
-    variable flow [file join $::wobbl::root flows sg13g2_io.tcl]
+    variable flow [file join $::wobbl::root flows corners.tcl]
     # volts and degrees agree to a microvolt and a millidegree
     variable tolerance 1e-6
 }

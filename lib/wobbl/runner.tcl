@@ -1,10 +1,11 @@
 # Run pool
 
 namespace eval ::wobbl::runner {
-    # Longest run of each kind seen in the test cases, in seconds. A job that
+    # Longest run of each kind seen in the test cases, in seconds (for a ring,
+    # in the runs of the ring study's review, 267 s at 16 drivers). A job that
     # runs ten times as long is stopped as hung; the decks themselves are
     # bounded by iteration limits and a fixed number of output points.
-    variable longest {op 2 dc 6 ac 2 tran 30}
+    variable longest {op 2 dc 6 ac 2 tran 30 ring 270}
     variable hashes {}
     variable version ""
     variable active {}
@@ -292,6 +293,12 @@ proc ::wobbl::runner::run {jobs {root ""}} {
         set marker [file join $folder complete]
         if {[file exists $marker] && [::wobbl::read_text $marker] eq $key
                 && ![catch {results $folder $job} result]} {
+            # a cached run keeps the CPU time it took when it ran
+            if {![catch {::wobbl::read_text [file join $folder timing.txt]} timing]
+                    && [regexp -line {^cpu (\S+)$} $timing -> cpu] && [::wobbl::is_number $cpu]} {
+                dict set result cpu $cpu
+                dict set result cached 1
+            }
             lset results $index $result
             incr finished
             ::wobbl::say "\[$finished/$total\] [dict get $job label] cached"

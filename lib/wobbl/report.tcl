@@ -1,0 +1,140 @@
+# Study report
+
+namespace eval ::wobbl::report {
+    variable bins 8
+}
+
+proc ::wobbl::report::mv {volts} {
+    return [format %.1f [expr {$volts * 1e3}]]
+}
+
+# Method C at one count: the root, or the miss with the last point
+proc ::wobbl::report::method_c {found} {
+    if {[dict get $found status] eq "root"} {
+        return [mv [dict get $found v]]
+    }
+    return [format "miss (last %s mV)" [mv [dict get $found last_v]]]
+}
+
+# the table and histograms of one corner and edge
+proc ::wobbl::report::section {corner sense entry} {
+    variable bins
+    set what [expr {$sense eq "fall" ? "falling edges: ground bounce, on-die IOVSS at the quiet driver against board ground" \
+        : "rising edges: supply droop, board IOVDD less the on-die IOVDD at the quiet driver"}]
+    set lines [list "" "corner $corner, $what" \
+        [format "%3s %9s %9s %9s %9s %9s %22s %9s %9s %9s" N "A worst" "B median" "B worst" "A/B med" "A/B wst" \
+            "C root" "quiet med" "quiet wst" trials] \
+        [format "%3s %9s %9s %9s %9s %9s %22s %9s %9s %9s" "" mV mV mV "" "" mV mV mV ""]]
+    foreach count [lsort -integer [dict keys [dict get $entry counts]]] {
+        set row [dict get $entry counts $count]
+        set trials [expr {[dict exists $row trials] ? [llength [dict get $row trials]] : 0}]
+        if {$trials == 0} {
+            ::wobbl::fail "the study holds no ring of $count drivers at $corner, $sense"
+        }
+        lappend lines [format "%3d %9s %9s %9s %9.3f %9.3f %22s %9s %9s %9d" $count [mv [dict get $row a_worst]] \
+            [mv [dict get $row b_median]] [mv [dict get $row b_worst]] [dict get $row ratio_median] \
+            [dict get $row ratio_worst] [method_c [dict get $row c]] [mv [dict get $row quiet_median]] \
+            [mv [dict get $row quiet_worst]] $trials]
+    }
+    foreach {key label} {b "bounce (B)" quiet_far "quiet line's far-end peak"} {
+        foreach count [lsort -integer [dict keys [dict get $entry counts]]] {
+            set values [lmap trial [dict get $entry counts $count trials] {expr {abs([dict get $trial $key]) * 1e3}}]
+            set edges [::wobbl::bounce::bin_edges $values $bins]
+            lappend lines "" "histogram of the $label over [llength $values] trials, N = $count, $corner, $sense (mV):"
+            lappend lines {*}[::wobbl::bounce::histogram_lines $values $edges mV]
+        }
+    }
+    return $lines
+}
+
+# the data file of one plot: columns separated by blanks, a comment header
+proc ::wobbl::report::data_file {name header rows} {
+    set lines [list "# $header"]
+    foreach row $rows {
+        lappend lines [join $row " "]
+    }
+    return [::wobbl::write_text [::wobbl::build report $name] "[join $lines \n]\n"]
+}
+
+# write the text report and the plots of a study
+proc ::wobbl::write_study_report {{path ""}} {
+    if {$path eq ""} {
+        set path [build study study.tcl]
+    }
+    set study [string trim [read_text $path]]
+    if {[catch {dict size $study}] || ![dict exists $study methods]} {
+        fail "write_study_report: $path holds no study results"
+    }
+    set ring [study::ring]
+    set lines [list "wobbl ring study: [dict get $ring cell], [format %.1f [expr {[dict get $ring lvdd] * 1e9}]] nH per supply pin" \
+        [format "ring: %.1f mOhm per pitch on IOVDD and %.1f mOhm on IOVSS (TopMetal2, %g mOhm per square, RSTM2 target," \
+            [expr {[study::pitch_resistance iovdd] * 1e3}] [expr {[study::pitch_resistance iovss] * 1e3}] \
+            [expr {$study::sheet * 1e3}]] \
+        "  SG13G2 Process Specification Rev. 1.2, section 2.13; rail widths 45 um and 50 um over an 80 um" \
+        "  pitch from the kit's LEF of sg13g2_IOPadOut30mA); no inductance per pitch" \
+        "A is one driver's peak di/dt times N times the two pins in parallel; A/B and the quiet line per trial;" \
+        "the quiet line is its far end against board ground; C is the root of v = L N di/dt(v)" \
+        [format "rings: %d; every run of the study, rings and single drivers: CPU time %.0f s, wall time %.0f s" \
+            [llength [dict get $study rings]] [dict get $study cpu] [dict get $study wall]]]
+    set points {}
+    set curves {}
+    dict for {corner senses} [dict get $study methods] {
+        dict for {sense entry} $senses {
+            lappend lines {*}[report::section $corner $sense $entry]
+            dict for {count row} [dict get $entry counts] {
+                foreach trial [dict get $row trials] {
+                    lappend points [list $corner $sense $count [report::mv [dict get $trial b]] \
+                        [report::mv [dict get $trial a]] [report::mv [expr {abs([dict get $trial quiet_far])}]]]
+                }
+                set c [dict get $row c]
+                lappend curves [list $corner $sense $count [report::mv [dict get $row a_worst]] \
+                    [expr {[dict get $c status] eq "root" ? [report::mv [dict get $c v]] : "NaN"}]]
+            }
+        }
+    }
+    set report [write_text [build report study.txt] "[join $lines \n]\n"]
+    report::data_file study_trials.dat "corner edge N B_mV A_trial_mV quiet_far_mV" $points
+    report::data_file study_methods.dat "corner edge N A_worst_mV C_mV" $curves
+    report::plots
+    say "write_study_report: $report"
+    return $report
+}
+
+# draw the plots with gnuplot into build/report
+proc ::wobbl::report::plots {} {
+    if {[catch {exec gnuplot --version} version]} {
+        ::wobbl::fail "gnuplot is not on PATH or does not start: $version"
+    }
+    set folder [::wobbl::build report]
+    set script [string map [list @DIR@ $folder] {
+        set terminal pngcairo size 900,600
+        set datafile missing "NaN"
+        set key left top
+        set xlabel "N (switching drivers)"
+        set ylabel "mV"
+        do for [edge in "fall rise"] {
+            set output sprintf("@DIR@/study_bounce_%s.png", edge)
+            set title sprintf("Ring study, typ, %s edges: bounce against N", edge)
+            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? $3 : 1/0):4 with points title "B per trial", \
+                 "@DIR@/study_methods.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? $3 : 1/0):4 with linespoints title "A worst", \
+                 "@DIR@/study_methods.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? $3 : 1/0):5 with linespoints title "C"
+            set output sprintf("@DIR@/study_quiet_%s.png", edge)
+            set title sprintf("Ring study, typ, %s edges: quiet line's far-end peak against N", edge)
+            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? $3 : 1/0):6 with points title "B per trial"
+            set output sprintf("@DIR@/study_histogram_%s.png", edge)
+            set title sprintf("Ring study, typ, %s edges: bounce over the trials", edge)
+            set xlabel "bounce (mV)"
+            set ylabel "trials"
+            set style fill solid 0.5
+            binwidth = 10
+            bin(x) = binwidth * floor(x / binwidth)
+            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? bin($4) : 1/0):(1.0) smooth frequency with boxes title "B"
+            set xlabel "N (switching drivers)"
+            set ylabel "mV"
+        }
+    }]
+    set path [::wobbl::write_text [file join $folder study.gp] $script]
+    if {[catch {exec gnuplot $path 2>@1} message]} {
+        ::wobbl::fail "gnuplot failed on $path: $message"
+    }
+}
