@@ -112,8 +112,11 @@ First review of the plan
    * - 11
      - Method C stops short of the solved bounce.
      - medium
-     - Not built yet: the study.
-     - ``signoff/pending`` ``study:method_c``.
+     - Method C steps down to Vcc/2 with Vcc/2 itself as the last step; a
+       root past the last step is reported as a miss with the last point and
+       never extrapolated.
+     - ``bounce-solve-c-miss``, ``bounce-solve-c-hand``,
+       ``bounce-solve-c-refuses``, ``study-steps``.
    * - 12
      - C_comp of the weak corner written in min.
      - low
@@ -576,13 +579,14 @@ before it was built. Z2 and Z6 reverse two of the first fixes.
      - high
      - The ring is resistive per pitch; the pins keep 5.3 nH. The runner
        still reads the log for that message.
-     - ``study-ring-lines``; ``runner-log-errors``; signoff run (study
-       benches).
+     - ``study-ring-lines``, ``runner-log-errors``; ``signoff/pending``
+       ``study:convergence``.
    * - Y2
      - The issue's sample of three trials costs about 92 minutes of CPU time.
      - high
      - One trial (see Z2).
-     - ``.ci/run`` step times.
+     - ``signoff/pending`` ``study:convergence`` (the bench is not in
+       signoff yet).
    * - Y3
      - The rising-edge peak di/dt of the raw samples is the level shifter's
        current step at the corner of the input ramp; it doubles from a 10 ps
@@ -605,17 +609,17 @@ before it was built. Z2 and Z6 reverse two of the first fixes.
    * - Y6
      - Method A is not an upper bound at N = 1 (A/B = 0.81).
      - medium
-     - Stated in the plan and in the report (A/B 0.811 at N = 1 in the CI
-       sample at typ).
-     - signoff run (goal ``ab_ratio_n1_fall``).
+     - Stated in the plan, in ``doc/study.rst`` and in the report (A/B 0.812
+       at N = 1 in the CI sample at typ).
+     - ``build/report/study.txt``.
    * - Y7
      - The N = 1 second calculation passes a planted doubled inductance if it
        reads L from the value the patch scales.
      - medium
      - The calculation reads the ring's definition; the patch changes the value
        filled into the deck. Limit 5%.
-     - signoff run (``spec:calculation_error_study``, fault
-       ``ground_inductance_doubled``); ``bounce-second-*``.
+     - ``bounce-second-calculation``; the row and the fault wait under
+       ``signoff/pending`` ``study:convergence``.
    * - Y8
      - Method C's 10 ns window is short at Vcc/2, and 0.1 V steps never land on
        Vcc/2.
@@ -647,7 +651,8 @@ before it was built. Z2 and Z6 reverse two of the first fixes.
      - One trial at all three corners. The check of the N = 1 calculation has a
        bench of its own, and each planted fault of the models rebuilds only its
        cell, so that CI keeps within its hour.
-     - ``.ci/run`` on two cores; ``study-flow-cells``.
+     - ``study-flow-cells``; the sample waits under ``signoff/pending``
+       ``study:convergence``.
    * - Z3
      - Method C does not settle at min at Vcc/2 within 20 ns.
      - medium
@@ -665,7 +670,8 @@ before it was built. Z2 and Z6 reverse two of the first fixes.
      - low
      - The reasons are the 20 ps slope's figures at N = 1; the error is taken
        against the calculated value.
-     - signoff run (``spec:calculation_error_study``).
+     - ``bounce-second-calculation``; ``signoff/pending``
+       ``study:convergence``.
    * - Z6
      - A quiet driver held high on rising edges contradicts the specification.
      - low

@@ -418,6 +418,17 @@ The ring
 * One ngspice run is one ring with one edge (all falling or all rising). The
   window is 10 ns with the edges from 1 ns, and the output step is 10 ps: on a
   ring of N = 4, a 5 ps step moves the peak bounce by 0.03 mV.
+* Ring decks run at ``reltol=1e-4`` and ``itl4=100`` (100 Newton iterations
+  per time point, against the 20 of the other decks). At the default
+  tolerance the resistive ring of N = 1 at min stopped with "Timestep too
+  small" at 2.0 ns on the IOVSS node of the right-hand IOVSS pad on falling
+  edges. Other option sets each let some rings of the CI sample run and
+  stopped others: reltol 1e-4 alone (N = 1 at min, rising edges, stopped at
+  1.5 ns), with gmin 1e-10 (N = 1 falling and N = 8 rising at min stopped), with
+  gmin, abstol 1e-10 and vntol 1e-5 as well (N = 4 falling at typ stopped at
+  2.3 ns on the core VDD source). Gear integration, a reltol of 1e-5, maxord=1
+  and trtol=1 did not help. With 100 iterations per time point the three rings
+  that had stopped ran, and the whole sample at the three corners ran.
 
 What is measured
 ~~~~~~~~~~~~~~~~
@@ -483,3 +494,9 @@ corners, with Methods A and C: the issue's sample, shrunk by trial count alone.
 To keep CI within its hour on two cores, each planted fault of the models
 rebuilds only the cell that it touches (``WOBBL_CELLS`` in the default flow).
 The full study runs 20 trials of every N at typ.
+
+The study bench is not in ``signoff/wobbl.toml`` yet. Under each option set
+tried, some ring of the sample, or of the planted fault's rings, stopped with
+"Timestep too small" (``signoff/pending``, ``study:convergence``), and a bench
+that cannot run would fail CI. The bench, its rows and the planted fault are
+kept in commit a09d160.

@@ -8,6 +8,7 @@ vboard board_iovdd 0 @IOVDD@
 @RING@
 @OPTIONS@
 .options interp
+.options reltol=1e-4 itl4=100
 .tran @STEP@ @STOP@
 .control
 @CONTROL@

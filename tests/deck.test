@@ -224,7 +224,7 @@ test deck-missing-template {a template that does not exist is refused} -body {
     testing::error_of {wobbl::deck::fill no_such_template {} {}}
 } -match glob -result {wobbl: cannot read *no_such_template.sp}
 
-test deck-long-window {the 80 ns SSTL deck runs at reltol 1e-4 and no deck sets a largest step} -body {
+test deck-long-window {the 80 ns SSTL deck and the ring run at reltol 1e-4 and no deck sets a largest step} -body {
     set found {}
     foreach path [lsort [glob -directory [file join $::wobbl::root templates] *.sp]] {
         set text [wobbl::read_text $path]
@@ -238,4 +238,4 @@ test deck-long-window {the 80 ns SSTL deck runs at reltol 1e-4 and no deck sets 
     }
     testing::standard_setup
     list $found [dict get [wobbl::pad sg13g2_IOPadInOut30mA] load_window]
-} -result {{edge_far 1e-4} 80e-9}
+} -result {{edge_far 1e-4 ring 1e-4} 80e-9}

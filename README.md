@@ -16,6 +16,7 @@ On a fresh machine each of these two commands does all the set-up it needs
 |---|---|
 | `make` | Runs the default flow `flows/sg13g2_io.tcl` and writes `build/ibis/*.ibs` |
 | `make test` | Runs the unit tests (`tests/all.tcl`), which end with `N passed, N failed` |
+| `make study` | Runs the ring study `flows/study.tcl` and writes `build/report/study.txt` and its plots |
 
 `.ci/run` runs `make test`, the default flow, the pending check and
 `signoff run signoff/wobbl.toml`, and prints the time of each step.
@@ -29,6 +30,7 @@ On a fresh machine each of these two commands does all the set-up it needs
 | `signoff` | the project's sign-off command; it is required |
 | tclsh 8.6 and tcllib | the tool itself |
 | python3 with venv, and PyPI | the peer parser pyibis-ami, installed by the set-up step |
+| gnuplot (Debian's `gnuplot-nox`) | the study's plots, installed by the set-up step |
 
 The flow works on `PDK=ihp-sg13g2` only and refuses any other kit with a
 message. The Makefile sets `PDK` for you.
@@ -54,6 +56,19 @@ cell: the split model (listed first, the default), whose clamp tables come from
 the rail currents of the enabled sweeps, and the combined model, which keeps the
 clamp current in its pull tables and has zero clamp tables. The input cell is an
 IBIS Input model with its clamp tables, C_comp, Vinl and Vinh.
+
+## Ring study
+
+`make study` runs a row of N switching sg13g2_IOPadOut30mA drivers (N = 1, 2,
+4, 6, 8, 12 and 16) with one quiet driver held low, between IOVDD and IOVSS
+supply pads whose supply pins have 5.3 nH each, for 20 trials of random edge
+delays. It reports the ground bounce and supply droop of the whole ring
+(Method B) beside the independent-driver estimate (Method A) and the
+supply-sensitivity estimate (Method C), and the quiet line's peak.
+`build/report/study.txt` holds the tables and text histograms, and the plots
+are drawn into `build/report/` by gnuplot. A full run takes hours of CPU time.
+The study is not yet part of CI, because some of its rings stop in ngspice with
+"Timestep too small" (see `signoff/pending`).
 
 ## Peer parser
 
