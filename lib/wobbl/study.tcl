@@ -209,8 +209,6 @@ proc ::wobbl::study::driver_point {result sense rail} {
 # the figures of one ring: bounce or droop at the quiet driver, the quiet line's
 # far end and pad, and the summed current of the ground or supply pins
 proc ::wobbl::study::ring_figures {result record} {
-    variable edge_start
-    variable edge_time
     variable slope_window
     set quiet [dict get $record quiet]
     set sense [dict get $record sense]
@@ -310,8 +308,6 @@ proc ::wobbl::run_study {args} {
 # Methods A, B and C per corner, edge and count
 proc ::wobbl::study::methods {drivers rings counts} {
     variable slope_window
-    variable edge_start
-    variable edge_time
     set ring [ring]
     set inductance [expr {[dict get $ring lvdd] / 2.0}]
     set result [dict create]
