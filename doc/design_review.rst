@@ -484,10 +484,10 @@ Review of the first landing
      - medium
      - Fixed: ``[Package]`` holds zero R_pkg, L_pkg and C_pkg with a comment
        that the user adds the package, and the committed files were written
-       again. The 5.3 nH goes on the supply pins of the ring study, which is
-       not built yet.
-     - ``ibis-package-die-level``; the study's N = 1 second calculation
-       waits under ``signoff/pending`` ``study:method_b``.
+       again. The 5.3 nH goes on the supply pins of the ring study.
+     - ``ibis-package-die-level``; ``study-ring-lines``; the study's N = 1
+       second calculation (``calculation_error_study`` in
+       ``signoff/wobbl.toml``).
 
 Review of the output-only and input cells
 -----------------------------------------
@@ -578,15 +578,18 @@ before it was built. Z2 and Z6 reverse two of the first fixes.
        "Timestep too small" at a supply pad's IOVSS node, with exit status 0.
      - high
      - The ring is resistive per pitch; the pins keep 5.3 nH. The runner
-       still reads the log for that message.
-     - ``study-ring-lines``, ``runner-log-errors``; ``signoff/pending``
-       ``study:convergence``.
+       still reads the log for that message. On the merged netlist copy (M
+       rows) the computed 29.4 pH and 28.0 pH per pitch still stop rings at
+       min, so the L stays out.
+     - ``study-ring-lines``, ``runner-log-errors``, ``study-pitch-inductance``;
+       ``signoff/pending`` ``study:ring_inductance``.
    * - Y2
      - The issue's sample of three trials costs about 92 minutes of CPU time.
      - high
-     - One trial (see Z2).
-     - ``signoff/pending`` ``study:convergence`` (the bench is not in
-       signoff yet).
+     - First one trial (see Z2). On the merged netlist copy the issue's three
+       trials cost 270 s to 290 s of CPU time per corner, so the sample has
+       three trials again.
+     - The study bench in ``signoff/wobbl.toml`` (``study_out30ma``).
    * - Y3
      - The rising-edge peak di/dt of the raw samples is the level shifter's
        current step at the corner of the input ramp; it doubles from a 10 ps
@@ -618,8 +621,9 @@ before it was built. Z2 and Z6 reverse two of the first fixes.
      - medium
      - The calculation reads the ring's definition; the patch changes the value
        filled into the deck. Limit 5%.
-     - ``bounce-second-calculation``; the row and the fault wait under
-       ``signoff/pending`` ``study:convergence``.
+     - ``bounce-second-calculation``; the rows ``calculation_error_sample``
+       and ``calculation_error_study`` and the fault
+       ``ground_inductance_doubled`` in ``signoff/wobbl.toml``.
    * - Y8
      - Method C's 10 ns window is short at Vcc/2, and 0.1 V steps never land on
        Vcc/2.
@@ -651,8 +655,7 @@ before it was built. Z2 and Z6 reverse two of the first fixes.
      - One trial at all three corners. The check of the N = 1 calculation has a
        bench of its own, and each planted fault of the models rebuilds only its
        cell, so that CI keeps within its hour.
-     - ``study-flow-cells``; the sample waits under ``signoff/pending``
-       ``study:convergence``.
+     - ``study-flow-cells``; the study benches in ``signoff/wobbl.toml``.
    * - Z3
      - Method C does not settle at min at Vcc/2 within 20 ns.
      - medium
@@ -670,10 +673,54 @@ before it was built. Z2 and Z6 reverse two of the first fixes.
      - low
      - The reasons are the 20 ps slope's figures at N = 1; the error is taken
        against the calculated value.
-     - ``bounce-second-calculation``; ``signoff/pending``
-       ``study:convergence``.
+     - ``bounce-second-calculation``; ``calculation_error_study`` in
+       ``signoff/wobbl.toml``.
    * - Z6
      - A quiet driver held high on rising edges contradicts the specification.
      - low
      - Held low on both edges.
      - ``study-ring-lines``.
+
+Some rings of the sample stopped in ngspice under every option set tried on
+the kit netlist. The rings and single drivers now read a copy of the kit
+netlist in which parallel transistors are merged (``doc/plan_changes.rst``,
+Ring study). A third fresh reviewer, given the specification, the plan and the
+changed section, worked M1 to M3 with short runs on the kit before the study
+went back into signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - The plan's CI table runs Methods A to D in the sample, and the sample
+       here runs A, B and C.
+     - medium
+     - None here: Method D is not built, and its issue comes later. It
+       stands in ``signoff/pending`` as ``study:method_d``, and joins the
+       sample when it is built.
+     - ``signoff/pending`` ``study:method_d``.
+   * - M2
+     - The 0.1% bound of the merge's second simulation holds at the chosen
+       ring only. Time steps alone move rising rings at max and typ by up to
+       0.22%. Real merge errors (a driver's m lost, the pull-down's m doubled,
+       the RC inverter's or the clamp's m lost) move the held figures by 1.0%
+       to 11.0%.
+     - low
+     - The check stays on the falling ring of N = 1 at min, where time steps
+       move the figures by 0.01% and the smallest merge error by 2.6%.
+     - ``study-merge-second-simulation``.
+   * - M3
+     - In the reviewer's deck the kit-netlist ring of the check stopped with
+       "Timestep too small" at 3.5 ns.
+     - low
+     - The window cannot end at 3 ns, because at min the bounce peaks at
+       3.03 ns. In the project's deck the kit-netlist ring runs to 4 ns; a
+       stop fails the test with the runner's message and run folder.
+     - ``study-merge-second-simulation``.
+

@@ -404,31 +404,53 @@ The ring
   sg13g2_IOPadOut30mA (45 um of IOVDD and 50 um of IOVSS, from the kit's LEF):
   19.6 mOhm per pitch on IOVDD and 17.6 mOhm on IOVSS. The lower metals in
   parallel would lower it, and either value is small against the pins.
-* The ring has no inductance per pitch. With a series L of 50 pH per pitch,
-  ngspice-45 stops with "Timestep too small" at a supply pad's IOVSS node at
-  N = 1 undamped, at N = 8 with 0.5 ohm across each L and at N = 16 with 2 ohm,
-  while its exit status stays 0. Where a damped ring does run (N = 16 with
-  0.5 ohm), the resistive ring gives a bounce 1.4% lower (0.968 V against
-  0.982 V) and a quiet-line peak 2.3% lower, at typ on falling edges. The
-  report states this. The runner's check of the log for that message stays,
-  because the exit status does not show it.
+* The ring has no inductance per pitch, so the specification's row "Ring" is
+  not met in full (``signoff/pending``, ``study:ring_inductance``). The
+  inductance that it leaves out is the partial self-inductance of a straight
+  bar of TopMetal2, 80 um long, as wide as the rail and 3 um thick (TTM2,
+  SG13G2 Process Specification Rev. 1.2, section 2.16 "Layer Thickness
+  Values"), L = (mu0 l / 2 pi) (ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l):
+  29.4 pH per pitch on IOVDD and 28.0 pH on IOVSS, without the mutual
+  inductance between pitches and between the rails. The report states both
+  values. On the kit netlist a series L of 50 pH per pitch stopped ngspice-45
+  with "Timestep too small". On the merged copy (below) a ring of N = 16 at
+  typ with 50 pH per pitch ran in 114 s of CPU time (44 s without) and gave
+  2.2% more bounce and 2.4% more quiet-line peak. With the computed 29.4 pH
+  and 28.0 pH, the falling ring of N = 1 at min stopped at about 2 ns, and
+  with Gear integration the rising rings of N = 4 at min stopped.
 * The quiet driver is held low on both edges, as the specification says. On
   rising edges it therefore shows little of the supply droop (11 mV of 384 mV at
   N = 8 in the first review's runs); the droop itself is measured on the rail.
 * One ngspice run is one ring with one edge (all falling or all rising). The
   window is 10 ns with the edges from 1 ns, and the output step is 10 ps: on a
   ring of N = 4, a 5 ps step moves the peak bounce by 0.03 mV.
-* Ring decks run at ``reltol=1e-4`` and ``itl4=100`` (100 Newton iterations
-  per time point, against the 20 of the other decks). At the default
-  tolerance the resistive ring of N = 1 at min stopped with "Timestep too
-  small" at 2.0 ns on the IOVSS node of the right-hand IOVSS pad on falling
-  edges. Other option sets each let some rings of the CI sample run and
-  stopped others: reltol 1e-4 alone (N = 1 at min, rising edges, stopped at
-  1.5 ns), with gmin 1e-10 (N = 1 falling and N = 8 rising at min stopped), with
-  gmin, abstol 1e-10 and vntol 1e-5 as well (N = 4 falling at typ stopped at
-  2.3 ns on the core VDD source). Gear integration, a reltol of 1e-5, maxord=1
-  and trtol=1 did not help. With 100 iterations per time point the three rings
-  that had stopped ran, and the whole sample at the three corners ran.
+* The rings and the single-driver runs of Methods A and C read a copy of the
+  kit netlist in which, inside each subcircuit, the transistors that share
+  every node, model and parameter are one instance with m set to their count
+  (``kit::merged_copy``, ``build/kit/sg13g2_io_merged.spi``). The kit's MOS
+  subcircuits pass m to the PSP model as its multiplier, so the copy is the
+  same circuit: a transistor with m = 3 carries exactly three times the
+  current of one (a DC check at mos_ss), and nothing but MOS instances is
+  merged (diodes, resistors and cell instances stay). The copy holds 53
+  transistor instances where the kit netlist holds 413; the IOVdd pad's clamp
+  of 172 transistors becomes two instances and its RC inverter of 76 becomes
+  five.
+* With the merged copy every ring of the CI sample and of the planted fault
+  runs at the three corners, at ``reltol=1e-4`` and ``itl4=100`` (100 Newton
+  iterations per time point, against the 20 of the other decks), and a ring of
+  N = 1 takes about 5 s of CPU time where it took 70 s to 500 s. On the kit
+  netlist, at those options, the rising ring of N = 1 at min stopped with
+  "Timestep too small" at 1.5 ns and the falling ring of N = 1 at typ had not
+  ended after 12 minutes of CPU time; on the merged copy both ran in 5.4 s.
+  Other option sets on the kit netlist (the defaults, reltol 1e-4 alone or
+  with gmin 1e-10, abstol 1e-10 and vntol 1e-5, Gear integration, a reltol of
+  1e-5, maxord=1, trtol=1, KLU, xmu=0.4) each stopped some ring.
+* The merge is held to a second simulation: the falling ring of N = 1 at min,
+  cut to 4 ns, on both netlists. Its bounce, quiet-line peaks at the far end
+  and at the pad, and (L / 2) di/dt of the ground pins agree within 0.01%;
+  the test ``study-merge-second-simulation`` holds them within 0.1%. Point by
+  point the waveforms differ by at most 0.5% of their excursion, from the
+  time steps that each run took.
 
 What is measured
 ~~~~~~~~~~~~~~~~
@@ -486,17 +508,15 @@ that the planted fault simulates one ring per corner and not the whole sample.
 The CI sample
 ~~~~~~~~~~~~~
 
-At typ one ring costs 70 s to 100 s of CPU time at N = 1 and about 160 s at
-N = 4 and at N = 8 here, with one thread. One trial of N = 1, 4 and 8 for both
-edges, with Methods A and C, costs about 16 minutes of CPU time per corner. The
-sample is one trial of N = 1, 4 and 8, both edges, at each of signoff's three
-corners, with Methods A and C: the issue's sample, shrunk by trial count alone.
-To keep CI within its hour on two cores, each planted fault of the models
-rebuilds only the cell that it touches (``WOBBL_CELLS`` in the default flow).
-The full study runs 20 trials of every N at typ.
+The CI sample is the issue's: three trials of N = 1, 4 and 8, both edges, at
+each of signoff's three corners, with Methods A and C. On the merged copy it
+costs about 270 s to 290 s of CPU time per corner. Its bench prints the worst
+second calculation of its six rings of N = 1 (both edges, three trials), held
+at 5% by the row ``calculation_error_sample``, so that signoff runs it; the
+ratios A/B, the bounce, the quiet-line peak and Method C's root per N and edge
+are goals with no bound. The N = 1 falling ring of trial 1 is also run by a
+bench of its own, whose row ``calculation_error_study`` the planted fault
+``ground_inductance_doubled`` must fail, so that the fault simulates one ring
+per corner and not the whole sample. The full study runs 20 trials of every N
+at typ.
 
-The study bench is not in ``signoff/wobbl.toml`` yet. Under each option set
-tried, some ring of the sample, or of the planted fault's rings, stopped with
-"Timestep too small" (``signoff/pending``, ``study:convergence``), and a bench
-that cannot run would fail CI. The bench, its rows and the planted fault are
-kept in commit a09d160.

@@ -14,6 +14,13 @@ test study-pitch-resistance {the ring resistance per pitch is TopMetal2's sheet 
         [expr {abs([wobbl::study::pitch_resistance iovss] - 0.011 * 80 / 50) < 1e-12}]
 } -result {0.0196 0.0176 1}
 
+# by hand: 2e-7 H/m x 80 um x (ln(160 / 48) + 0.5 + 0.2235 x 48 / 80) = 29.41 pH on
+# IOVDD (45 um wide, 3 um thick), and with 53 um in place of 48 um 28.05 pH on IOVSS
+test study-pitch-inductance {the inductance per pitch that the ring leaves out is that of a TopMetal2 bar of the pitch and the rail width} -body {
+    list [format %.2f [expr {[wobbl::study::pitch_inductance iovdd] * 1e12}]] \
+        [format %.2f [expr {[wobbl::study::pitch_inductance iovss] * 1e12}]]
+} -result {29.41 28.05}
+
 test study-steps {Method C steps by 0.1 V from 0 V and ends on Vcc/2 itself} -body {
     list [wobbl::study::steps 3.3] [lrange [wobbl::study::steps 3.6] end-1 end] [lrange [wobbl::study::steps 3.0] end-1 end]
 } -result {{0.00 0.10 0.20 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.20 1.30 1.40 1.50 1.60 1.650} {1.70 1.800} {1.40 1.500}}
@@ -30,8 +37,9 @@ test study-ring-lines {a ring of 4: supply pads at both ends, the quiet driver i
     set pins [lsearch -all -inline -glob $lines lpin*]
     list $cells [dict get $built quiet] [dict get $built pins] $pins \
         [llength [lsearch -all -glob $lines rdd*]] [llength [lsearch -all -glob $lines rss*]] \
+        [lsearch -inline -glob $lines {rdd1 *}] [llength [lsearch -all -regexp $lines {^l(dd|ss)}]] \
         [lsearch -inline -glob $lines {vc2p_quiet *}] [llength [lsearch -all -glob $lines {vc2p_[0-9]*}]]
-} -result {{sg13g2_IOPadIOVdd sg13g2_IOPadIOVss sg13g2_IOPadOut30mA sg13g2_IOPadOut30mA sg13g2_IOPadOut30mA sg13g2_IOPadOut30mA sg13g2_IOPadOut30mA sg13g2_IOPadIOVss sg13g2_IOPadIOVdd} 4 {ground {vpin1 vpin7} supply {vpin0 vpin8}} {{lpin0 iovdd0 pin0 5.3e-9} {lpin1 iovss1 pin1 5.3e-9} {lpin7 iovss7 pin7 5.3e-9} {lpin8 iovdd8 pin8 5.3e-9}} 8 8 {vc2p_quiet c2p_quiet 0 0} 4}
+} -result {{sg13g2_IOPadIOVdd sg13g2_IOPadIOVss sg13g2_IOPadOut30mA sg13g2_IOPadOut30mA sg13g2_IOPadOut30mA sg13g2_IOPadOut30mA sg13g2_IOPadOut30mA sg13g2_IOPadIOVss sg13g2_IOPadIOVdd} 4 {ground {vpin1 vpin7} supply {vpin0 vpin8}} {{lpin0 iovdd0 pin0 5.3e-9} {lpin1 iovss1 pin1 5.3e-9} {lpin7 iovss7 pin7 5.3e-9} {lpin8 iovdd8 pin8 5.3e-9}} 8 8 {rdd1 iovdd0 iovdd1 0.0195556} 0 {vc2p_quiet c2p_quiet 0 0} 4}
 
 test study-ring-refuses {a ring with the wrong number of delays, or a study with no ring, fails} -body {
     studytest::setup
@@ -97,3 +105,96 @@ test study-driver-point {a rising driver's di/dt comes from its IOVDD current an
     list [format %.4g [dict get $point slope]] [expr {abs([dict get $point delay] - $want) < 5e-12}] \
         [testing::error_of {wobbl::study::driver_point [studytest::driver_result] fall 0.0}]
 } -result {5e+07 1 {wobbl: the waveform never crosses 0.0000 V going down}}
+
+# the merge of parallel transistors on a case netlist
+proc ::studytest::merge {name} {
+    set target [file join [testing::temp_dir merge] $name]
+    set result [catch {wobbl::kit::merged_copy [testing::cases $name] $target} found]
+    if {$result} {
+        return [list $result $found]
+    }
+    return [list $result [dict get $found before] [dict get $found after] \
+        [lsearch -all -inline -regexp [split [wobbl::read_text $target] \n] {^[X.]}]]
+}
+
+test study-merge-case {transistors that share nodes, model and parameters merge in their subcircuit; m adds up; diodes and cells stay} -body {
+    studytest::merge kit_merge.spi
+} -result {0 8 5 {{.subckt nokit_clamp iovss iovdd pad gate} {Xa0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=4} {Xb0 pad gate iovss iovss sg13_hv_nmos l=0.6um w=4.4um m=2} {Xc0 iovss gate pad iovss sg13_hv_nmos l=0.5um w=4.4um m=1} {Xd0 iovss pad dantenna l=1.26um w=27.78um} {Xd1 iovss pad dantenna l=1.26um w=27.78um} {Xp0 pad gate iovdd iovdd sg13_hv_pmos l=0.6um w=6.66um m=1} {.ends nokit_clamp} {.subckt nokit_pad iovss iovdd pad gate} {Xclamp0 iovss iovdd pad gate nokit_clamp} {Xclamp1 iovss iovdd pad gate nokit_clamp} {Xa0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=1} {.ends nokit_pad}}}
+
+test study-merge-refuses {a continuation line, a garbled multiplier, a missing file or no transistor at all fails} -body {
+    list [studytest::merge kit_merge_continued.spi] [studytest::merge kit_merge_bad_m.spi] \
+        [studytest::merge kit_merge_none.spi] [lindex [studytest::merge kit_merge_missing.spi] 0]
+} -match glob -result {{1 {wobbl: */kit_merge_continued.spi: continuation lines are not read by the merge: '+ l=0.6um w=4.4um'}} {1 {wobbl: */kit_merge_bad_m.spi: nokit_clamp: cannot read the multiplier of 'Xa0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=two'}} {1 {wobbl: */kit_merge_none.spi: no transistor of {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos} to merge}} 1}
+
+test study-merge-kit {the kit's IOVdd pad clamp and RC inverter shrink to a few instances and the rings read the copy} -body {
+    studytest::setup
+    set found [wobbl::kit::merged_copy]
+    set text [split [wobbl::read_text [dict get $found path]] \n]
+    set deck [dict get [wobbl::study::ring_job [wobbl::corner typ] 1 fall 1] deck]
+    set driver [dict get [wobbl::study::driver_job [wobbl::corner typ] fall 0.0] deck]
+    list [dict get $found before] [dict get $found after] \
+        [lsearch -inline -regexp $text {^Xclamp_g0_r0 iovss gate pad iovss }] \
+        [regexp -line {^\.include ../../kit/sg13g2_io_merged.spi$} $deck] \
+        [regexp -line {^\.include ../../kit/sg13g2_io_merged.spi$} $driver]
+} -result {413 53 {Xclamp_g0_r0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=88} 1 1}
+
+# A second simulation: the falling ring of one driver at min, cut to 4 ns (its
+# bounce peaks at 3.03 ns), on the merged copy and on the kit netlist. The kit
+# netlist's run takes about 80 s of CPU time.
+test study-merge-second-simulation {a ring on the merged copy gives the bounce, quiet line and pin di/dt of the kit netlist} -body {
+    studytest::setup -corners min
+    wobbl::kit::merged_copy
+    set job [wobbl::study::ring_job [wobbl::corner min] 1 fall 1]
+    set merged [string map {".tran 10e-12 10e-9" ".tran 10e-12 4e-9"} [dict get $job deck]]
+    set kit [string map [list $::wobbl::study::netlist ".include ../../kit/sg13g2_io.spi"] $merged]
+    set jobs [lmap deck [list $merged $kit] name {merged kit} {
+        dict merge $job [dict create deck $deck label "merge check $name"]
+    }]
+    set figures [lmap result [wobbl::runner::run $jobs] {wobbl::study::ring_figures $result [dict get $job record]}]
+    lassign $figures one two
+    set worst 0.0
+    foreach key {bounce quiet_far quiet_pad calculated} {
+        set difference [expr {100.0 * abs([dict get $one $key] - [dict get $two $key]) / abs([dict get $two $key])}]
+        set worst [expr {max($worst, $difference)}]
+    }
+    list [expr {$merged ne $kit}] [expr {$worst < 0.1}] [expr {[dict get $two bounce] > 0.01}]
+} -result {1 1 1}
+
+# a study of two counts with two trials each, as run_study writes it
+proc ::studytest::study {} {
+    set trial [list trial 1 b 0.1 a 0.08 quiet_far -0.04 quiet_pad -0.05 calculated 0.1 calculation_error_pct 0.5 cpu 4.0]
+    set one [dict create a_worst 0.09 c [dict create status root v 0.085] b_median 0.105 b_worst 0.11 \
+        ratio_median 0.78 ratio_worst 0.8 quiet_median 0.04 quiet_worst 0.045 \
+        trials [list $trial [dict merge $trial {trial 2 b 0.11 calculation_error_pct 0.7 cpu 6.0}]]]
+    set four [dict merge $one [dict create a_worst 0.36 c [dict create status miss last_v 0.3 last_shift 1.65] \
+        trials [list [dict merge $trial {b 0.3 cpu 10.0}] [dict merge $trial {trial 2 b 0.32 cpu 14.0}]]]]
+    set rings {}
+    foreach count {1 1 4 4} cpu {4.0 6.0 10.0 14.0} {
+        lappend rings [dict create corner typ sense fall count $count cpu $cpu]
+    }
+    return [dict create methods [dict create typ [dict create fall [dict create counts [dict create 1 $one 4 $four]]]] \
+        wall 25.0 cpu 40.0 workers 2 rings $rings]
+}
+
+test study-report {the report states the ring, the cost per N, the efficiency, the second calculation and a miss} -body {
+    studytest::setup
+    set path [file join [testing::temp_dir report] study.tcl]
+    wobbl::write_text $path "[studytest::study]\n"
+    set text [split [wobbl::read_text [wobbl::write_study_report $path]] \n]
+    list [llength [lsearch -all -glob $text "*29.4 pH per pitch on IOVDD and 28.0 pH on IOVSS*"]] \
+        [lsearch -inline -glob $text "parallel efficiency*"] \
+        [lsearch -inline -glob $text "typ    fall    1*"] [lsearch -inline -glob $text "typ    fall    4*"] \
+        [lsearch -inline -glob $text "second calculation*"] \
+        [llength [lsearch -all -glob $text "*miss (last 300.0 mV)*"]] \
+        [file exists [file join [wobbl::build report] study_quiet_histogram_fall.png]]
+} -result {1 {parallel efficiency (CPU time over wall time times workers): 80%} {typ    fall    1      2       5.0       6.0} {typ    fall    4      2      12.0      14.0} {second calculation at N = 1, (L/2) di/dt of the pins against B: worst 0.70% over 2 trials} 1 1}
+
+test study-report-refuses {a study file that is garbled or holds no results fails} -body {
+    studytest::setup
+    set path [file join [testing::temp_dir report_bad] study.tcl]
+    wobbl::write_text $path "methods \{unclosed\n"
+    set garbled [testing::error_of [list wobbl::write_study_report $path]]
+    wobbl::write_text $path "wall 1.0 cpu 2.0\n"
+    list $garbled [testing::error_of [list wobbl::write_study_report $path]] \
+        [lindex [testing::error_of [list wobbl::write_study_report [file join [file dirname $path] missing.tcl]]] 0]
+} -match glob -result {{wobbl: write_study_report: * holds no study results} {wobbl: write_study_report: * holds no study results} wobbl:}

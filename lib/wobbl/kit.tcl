@@ -5,6 +5,8 @@ namespace eval ::wobbl::kit {
     variable files {}
     variable cdl {}
     variable spice {}
+    # the kit's MOS subcircuits, each of which takes m as its multiplier
+    variable transistors {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
 }
 
 # find the kit from PDK and PDK_ROOT
@@ -221,6 +223,89 @@ proc ::wobbl::kit::forced_off_copy {} {
         ::wobbl::write_text $target $text
     }
     return [dict create path $target cells $forced]
+}
+
+# The netlist copy of the ring study: inside each subcircuit, the transistors
+# that share every node, model and parameter become one instance whose m is
+# their count (the kit's MOS subcircuits pass m to the model as its
+# multiplier). Nothing else changes. Returns the path and the counts before
+# and after.
+proc ::wobbl::kit::merged_copy {{source ""} {target ""}} {
+    variable transistors
+    if {$source eq ""} {
+        set source [netlist_copy]
+    }
+    if {$target eq ""} {
+        set target [::wobbl::build kit sg13g2_io_merged.spi]
+    }
+    set lines {}
+    set groups {}
+    set before 0
+    set current ""
+    foreach line [split [::wobbl::read_text $source] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {[string match +* $head]} {
+            ::wobbl::fail "$source: continuation lines are not read by the merge: '$line'"
+        }
+        if {$head eq ".subckt"} {
+            set current [lindex $words 1]
+            set groups {}
+        } elseif {$head eq ".ends"} {
+            set current ""
+        } elseif {$current ne "" && [string match x* $head]} {
+            set positional {}
+            set parameters {}
+            set multiplier 1
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^([^=]+)=(.*)$} $word -> name value]} {
+                    if {[string tolower $name] eq "m"} {
+                        if {![string is double -strict $value] || $value <= 0} {
+                            ::wobbl::fail "$source: $current: cannot read the multiplier of '$line'"
+                        }
+                        set multiplier $value
+                    } else {
+                        lappend parameters [string tolower $name]=$value
+                    }
+                } elseif {[llength $parameters] > 0} {
+                    ::wobbl::fail "$source: $current: a node follows a parameter in '$line'"
+                } else {
+                    lappend positional $word
+                }
+            }
+            if {[lindex $positional end] in $transistors} {
+                incr before
+                set key [concat $positional [lsort $parameters]]
+                if {[dict exists $groups $key]} {
+                    set index [dict get $groups $key]
+                    lset lines $index 1 [expr {[lindex $lines $index 1] + $multiplier}]
+                } else {
+                    dict set groups $key [llength $lines]
+                    lappend lines [list [lindex $words 0] $multiplier $key]
+                }
+                continue
+            }
+        }
+        lappend lines [list $line]
+    }
+    set after 0
+    set text [join [lmap entry $lines {
+        if {[llength $entry] == 1} {
+            lindex $entry 0
+        } else {
+            incr after
+            lassign $entry name multiplier key
+            set count [expr {$multiplier == int($multiplier) ? int($multiplier) : $multiplier}]
+            string cat "$name " [join $key] " m=$count"
+        }
+    }] \n]
+    if {$before == 0} {
+        ::wobbl::fail "$source: no transistor of {$transistors} to merge"
+    }
+    if {![file exists $target] || [::wobbl::read_text $target] ne $text} {
+        ::wobbl::write_text $target $text
+    }
+    return [dict create path $target before $before after $after]
 }
 
 # corner library sections of every deck

@@ -36,6 +36,11 @@ proc ::wobbl::report::section {corner sense entry} {
             [dict get $row ratio_worst] [method_c [dict get $row c]] [mv [dict get $row quiet_median]] \
             [mv [dict get $row quiet_worst]] $trials]
     }
+    if {[dict exists $entry counts 1 trials]} {
+        set errors [lmap trial [dict get $entry counts 1 trials] {dict get $trial calculation_error_pct}]
+        lappend lines [format "second calculation at N = 1, (L/2) di/dt of the pins against B: worst %.2f%% over %d trials" \
+            [dict get [::wobbl::bounce::greatest $errors] value] [llength $errors]]
+    }
     foreach {key label} {b "bounce (B)" quiet_far "quiet line's far-end peak"} {
         foreach count [lsort -integer [dict keys [dict get $entry counts]]] {
             set values [lmap trial [dict get $entry counts $count trials] {expr {abs([dict get $trial $key]) * 1e3}}]
@@ -43,6 +48,23 @@ proc ::wobbl::report::section {corner sense entry} {
             lappend lines "" "histogram of the $label over [llength $values] trials, N = $count, $corner, $sense (mV):"
             lappend lines {*}[::wobbl::bounce::histogram_lines $values $edges mV]
         }
+    }
+    return $lines
+}
+
+# the CPU time of one ring against N, per corner and edge: median and greatest
+proc ::wobbl::report::cost {rings} {
+    set lines [list "" "CPU time of one ring (one ngspice run, one thread) against N" \
+        [format "%-6s %-5s %3s %6s %9s %9s" corner edge N rings "median s" "most s"]]
+    set groups [dict create]
+    foreach record $rings {
+        dict lappend groups [list [dict get $record corner] [dict get $record sense] [dict get $record count]] \
+            [dict get $record cpu]
+    }
+    foreach key [lsort -index 0 [lsort -index 1 [lsort -index 2 -integer [dict keys $groups]]]] {
+        set values [dict get $groups $key]
+        lappend lines [format "%-6s %-5s %3d %6d %9.1f %9.1f" {*}$key [llength $values] \
+            [::wobbl::bounce::median $values] [dict get [::wobbl::bounce::greatest $values] value]]
     }
     return $lines
 }
@@ -71,11 +93,16 @@ proc ::wobbl::write_study_report {{path ""}} {
             [expr {[study::pitch_resistance iovdd] * 1e3}] [expr {[study::pitch_resistance iovss] * 1e3}] \
             [expr {$study::sheet * 1e3}]] \
         "  SG13G2 Process Specification Rev. 1.2, section 2.13; rail widths 45 um and 50 um over an 80 um" \
-        "  pitch from the kit's LEF of sg13g2_IOPadOut30mA); no inductance per pitch" \
+        "  pitch from the kit's LEF of sg13g2_IOPadOut30mA)" \
+        [format "  without its %.1f pH per pitch on IOVDD and %.1f pH on IOVSS (partial self-inductance of a" \
+            [expr {[study::pitch_inductance iovdd] * 1e12}] [expr {[study::pitch_inductance iovss] * 1e12}]] \
+        [format "  TopMetal2 bar %g um thick, TTM2, section 2.16), with which ngspice stops at min" $study::thickness] \
         "A is one driver's peak di/dt times N times the two pins in parallel; A/B and the quiet line per trial;" \
         "the quiet line is its far end against board ground; C is the root of v = L N di/dt(v)" \
-        [format "rings: %d; every run of the study, rings and single drivers: CPU time %.0f s, wall time %.0f s" \
-            [llength [dict get $study rings]] [dict get $study cpu] [dict get $study wall]]]
+        [format "rings: %d; every run of the study, rings and single drivers: CPU time %.0f s, wall time %.0f s on %d workers" \
+            [llength [dict get $study rings]] [dict get $study cpu] [dict get $study wall] [dict get $study workers]] \
+        [format "parallel efficiency (CPU time over wall time times workers): %.0f%%" \
+            [expr {100.0 * [dict get $study cpu] / ([dict get $study wall] * [dict get $study workers])}]]]
     set points {}
     set curves {}
     dict for {corner senses} [dict get $study methods] {
@@ -87,48 +114,57 @@ proc ::wobbl::write_study_report {{path ""}} {
                         [report::mv [dict get $trial a]] [report::mv [expr {abs([dict get $trial quiet_far])}]]]
                 }
                 set c [dict get $row c]
-                lappend curves [list $corner $sense $count [report::mv [dict get $row a_worst]] \
-                    [expr {[dict get $c status] eq "root" ? [report::mv [dict get $c v]] : "NaN"}]]
+                set root NaN
+                if {[dict get $c status] eq "root"} {
+                    set root [report::mv [dict get $c v]]
+                }
+                lappend curves [list $corner $sense $count [report::mv [dict get $row a_worst]] $root]
             }
         }
     }
+    lappend lines {*}[report::cost [dict get $study rings]]
     set report [write_text [build report study.txt] "[join $lines \n]\n"]
     report::data_file study_trials.dat "corner edge N B_mV A_trial_mV quiet_far_mV" $points
     report::data_file study_methods.dat "corner edge N A_worst_mV C_mV" $curves
-    report::plots
+    set corner [lindex [dict keys [dict get $study methods]] 0]
+    report::plots $corner [dict keys [dict get $study methods $corner]]
     say "write_study_report: $report"
     return $report
 }
 
 # draw the plots with gnuplot into build/report
-proc ::wobbl::report::plots {} {
+proc ::wobbl::report::plots {corner senses} {
     if {[catch {exec gnuplot --version} version]} {
         ::wobbl::fail "gnuplot is not on PATH or does not start: $version"
     }
     set folder [::wobbl::build report]
-    set script [string map [list @DIR@ $folder] {
+    set script [string map [list @DIR@ $folder @CORNER@ $corner @EDGES@ $senses] {
         set terminal pngcairo size 900,600
         set datafile missing "NaN"
         set key left top
         set xlabel "N (switching drivers)"
         set ylabel "mV"
-        do for [edge in "fall rise"] {
+        do for [edge in "@EDGES@"] {
             set output sprintf("@DIR@/study_bounce_%s.png", edge)
-            set title sprintf("Ring study, typ, %s edges: bounce against N", edge)
-            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? $3 : 1/0):4 with points title "B per trial", \
-                 "@DIR@/study_methods.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? $3 : 1/0):4 with linespoints title "A worst", \
-                 "@DIR@/study_methods.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? $3 : 1/0):5 with linespoints title "C"
+            set title sprintf("Ring study, @CORNER@, %s edges: bounce against N", edge)
+            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? $3 : 1/0):4 with points title "B per trial", \
+                 "@DIR@/study_methods.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? $3 : 1/0):4 with linespoints title "A worst", \
+                 "@DIR@/study_methods.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? $3 : 1/0):5 with linespoints title "C"
             set output sprintf("@DIR@/study_quiet_%s.png", edge)
-            set title sprintf("Ring study, typ, %s edges: quiet line's far-end peak against N", edge)
-            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? $3 : 1/0):6 with points title "B per trial"
+            set title sprintf("Ring study, @CORNER@, %s edges: quiet line's far-end peak against N", edge)
+            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? $3 : 1/0):6 with points title "B per trial"
             set output sprintf("@DIR@/study_histogram_%s.png", edge)
-            set title sprintf("Ring study, typ, %s edges: bounce over the trials", edge)
+            set title sprintf("Ring study, @CORNER@, %s edges: bounce over the trials", edge)
             set xlabel "bounce (mV)"
             set ylabel "trials"
             set style fill solid 0.5
             binwidth = 10
             bin(x) = binwidth * floor(x / binwidth)
-            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "typ" ? bin($4) : 1/0):(1.0) smooth frequency with boxes title "B"
+            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? bin($4) : 1/0):(1.0) smooth frequency with boxes title "B"
+            set output sprintf("@DIR@/study_quiet_histogram_%s.png", edge)
+            set title sprintf("Ring study, @CORNER@, %s edges: quiet line's far-end peak over the trials", edge)
+            set xlabel "quiet-line peak (mV)"
+            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? bin($6) : 1/0):(1.0) smooth frequency with boxes title "B"
             set xlabel "N (switching drivers)"
             set ylabel "mV"
         }

@@ -7,6 +7,7 @@ namespace eval ::wobbl::study {
     variable sheet 0.011
     variable pitch 80.0
     variable widths {iovdd 45.0 iovss 50.0}
+    variable thickness 3.0
     variable edge_start 1e-9
     variable edge_time 50e-12
     variable step 10e-12
@@ -15,6 +16,9 @@ namespace eval ::wobbl::study {
     variable slope_window 20e-12
     variable spread 100e-12
     variable supply_step 0.1
+    # the rings and single drivers read the kit netlist with its parallel
+    # transistors merged (kit::merged_copy)
+    variable netlist ".include ../../kit/sg13g2_io_merged.spi"
 }
 
 # the ring of a study: its cell, counts, trials, seed and pin inductance
@@ -58,6 +62,18 @@ proc ::wobbl::study::pitch_resistance {rail} {
     variable pitch
     variable widths
     return [expr {$sheet * $pitch / [dict get $widths $rail]}]
+}
+
+# The series inductance of one pad pitch of a rail, which the ring leaves out:
+# the partial self-inductance of a straight bar of TopMetal2, pitch long, as
+# wide as the rail and TTM2 thick, without the mutual inductance.
+proc ::wobbl::study::pitch_inductance {rail} {
+    variable pitch
+    variable widths
+    variable thickness
+    set length [expr {$pitch * 1e-6}]
+    set girth [expr {([dict get $widths $rail] + $thickness) * 1e-6}]
+    return [expr {2e-7 * $length * (log(2.0 * $length / $girth) + 0.5 + 0.2235 * $girth / $length)}]
 }
 
 # the c2p source of one driver: an edge at a delay, or a level held
@@ -136,6 +152,7 @@ proc ::wobbl::study::ring_job {corner count sense trial} {
     variable step
     variable window
     variable spread
+    variable netlist
     set ring [ring]
     set delays [::wobbl::bounce::delays [expr {[dict get $ring seed] + 1000 * $count + $trial}] $count 0 $spread]
     set vdd [dict get $corner vdd]
@@ -146,7 +163,7 @@ proc ::wobbl::study::ring_job {corner count sense trial} {
         lappend vectors i($source)
     }
     set label "ring [dict get $corner name] n$count $sense trial $trial"
-    set deck [::wobbl::deck::fill ring $corner [dict create TITLE $label \
+    set deck [::wobbl::deck::fill ring $corner [dict create TITLE $label NETLIST $netlist \
         HAZARDS ".global sub!\nvsub sub! iovss$quiet 0" VDD $vdd IOVDD [dict get $corner iovdd] \
         RING [dict get $built lines] STEP $step STOP $window VECTORS [join $vectors]]]
     return [dict create label $label kind ring deck $deck dumps ring.dat \
@@ -158,6 +175,7 @@ proc ::wobbl::study::ring_job {corner count sense trial} {
 proc ::wobbl::study::driver_job {corner sense shift} {
     variable step
     variable driver_window
+    variable netlist
     set ring [ring]
     set vdd [dict get $corner vdd]
     set iovdd [dict get $corner iovdd]
@@ -165,7 +183,7 @@ proc ::wobbl::study::driver_job {corner sense shift} {
     set iovss_level [expr {$sense eq "fall" ? $shift : 0.0}]
     set iovdd_level [expr {$sense eq "rise" ? $iovdd - $shift : $iovdd}]
     set label [format "driver %s %s step %.2f V" [dict get $corner name] $sense $shift]
-    set deck [::wobbl::deck::fill ring_driver $corner [dict create TITLE $label VDD $vdd \
+    set deck [::wobbl::deck::fill ring_driver $corner [dict create TITLE $label NETLIST $netlist VDD $vdd \
         IOVSS [format %.6g $iovss_level] IOVDD [format %.6g $iovdd_level] \
         INPUTS [stimulus vc2p c2p $sense $vdd 0] LOAD [join [load_lines "" pad] \n] \
         DUT [::wobbl::deck::dut $pad] STEP $step STOP $driver_window \
@@ -253,7 +271,9 @@ proc ::wobbl::run_study {args} {
             dict set options $key [dict get $ring $key]
         }
     }
-    kit::netlist_copy
+    set merged [kit::merged_copy]
+    say [format "run_study: %d transistors of the kit netlist merged into %d instances" \
+        [dict get $merged before] [dict get $merged after]]
     set jobs {}
     foreach name [dict get $options corners] {
         set corner [corner $name]
@@ -297,6 +317,7 @@ proc ::wobbl::run_study {args} {
     set study [dict create methods [study::methods $drivers $rings [dict get $options counts]]]
     dict set study wall $wall
     dict set study cpu $cpu
+    dict set study workers [runner::workers]
     dict set study rings $rings
     file mkdir [build study]
     set path [build study [dict get $options name].tcl]
