@@ -724,3 +724,47 @@ went back into signoff.
        stop fails the test with the runner's message and run folder.
      - ``study-merge-second-simulation``.
 
+A fourth fresh reviewer, given the specification, the plan and the changed
+section with a series inductance per pitch on the merged copy, worked L1 to L3
+before that change was kept. It was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - With 29.4 pH and 28.0 pH per pitch, 6 of 18 rings (N = 8 and 16 at typ
+       and min) stop with "Timestep too small" near 1.5 ns. A smaller maximum
+       step, Gear integration or no L on the end pitches do not help. 10 ohm
+       across each inductor lets the six run and moves the bounce by 0.06% at
+       most.
+     - high
+     - The ring stays resistive. With 10 ohm across each inductor the
+       project's own sample still stopped (N = 4 at min and N = 8 at typ on
+       rising edges, N = 4 at min on a falling edge). The missing L stands in
+       ``signoff/pending``.
+     - ``signoff/pending`` ``study:ring_inductance``.
+   * - L2
+     - The self-inductance per pitch leaves out the mutual inductance between
+       pitches of the same rail (8.8 pH between neighbours on IOVSS), about
+       half of the ring's inductive share. At N = 16, typ, falling, the bounce
+       is 0.984 V with R only, 0.997 V with L and 1.008 V with the mutual
+       inductance as well.
+     - low
+     - The pending row and ``doc/study.rst`` give the per-pitch L as a lower
+       bound and the ring without it as the built one.
+     - ``signoff/pending`` ``study:ring_inductance``; ``doc/study.rst``.
+   * - L3
+     - The reason for the 5% limit of the second calculation said that the
+       ring's resistance is the only term left out, and quoted a sign that
+       depends on where the quiet driver sits.
+     - low
+     - The reason now names the ring's inductance too (0.2 to 0.7 points) and
+       quotes the sample's own errors.
+     - ``doc/plan_changes.rst``; ``calculation_error_sample``.
+

@@ -496,14 +496,20 @@ Second calculation at N = 1
 
 The bounce of the ring at N = 1 on falling edges is compared with (L / 2)
 times the peak 20 ps slope of the summed current of the two ground pins from
-the same run. L is the pin inductance of the ring's definition, not the value
-that is filled into the deck. The error is taken against the calculated value.
-The limit is 5%: the resistive ring is the only term that the calculation leaves
-out, and the second review measured -0.51% (typ), -0.11% (max), -0.53% on the
-supply pins of a rising edge, and -1.01% on a ring with 50 pH per pitch. A
-planted patch that fills twice the inductance into the ground pins and leaves
-the definition alone gives about 100%. The check runs in a bench of its own, so
-that the planted fault simulates one ring per corner and not the whole sample.
+the same run, and the droop on rising edges with the same of the two supply
+pins. L is the pin inductance of the ring's definition, not the value that is
+filled into the deck. The error is taken against the calculated value, and the
+limit is 5%. The calculation leaves out the ring itself. On the resistive ring
+the sample's errors are 0.03% to 0.33% on falling edges and 0.36% to 0.69% on
+rising edges over the three corners and three trials, with the quiet driver
+between the left-hand IOVSS pad and the switching driver. A third review
+measured that the ring's left-out inductance per pitch would add 0.2 to 0.7
+points (1.31% at most, 1.48% with the mutual inductance of the rail), so 5%
+holds for that too. A planted patch that fills twice the inductance into the
+ground pins and leaves the definition alone gives about 100%, and the rising
+rings, whose supply pins it leaves alone, do not hide it from the sample's
+worst. The falling ring of trial 1 also runs in a bench of its own, so that
+the planted fault simulates one ring per corner and not the whole sample.
 
 The CI sample
 ~~~~~~~~~~~~~

@@ -5,7 +5,9 @@ The study shows how far a row of switching sg13g2_IOPadOut30mA outputs moves
 the I/O ring, following the SSTL noise-simulation reference text (Spiceguy.net,
 "Signal Integrity: SSTL Buffer Noise Simulations", sections 1 and 2). You run it
 with ``make study``; ``build/report/study.txt`` holds its tables and text
-histograms, and gnuplot draws its plots into ``build/report/``.
+histograms with their bin edges, and gnuplot draws its plots into
+``build/report/`` (bounce and quiet-line peak against N, and the histograms of
+both per N).
 
 The ring
 --------
@@ -28,7 +30,7 @@ The ring
    * - Load per output
      - 43 ohm series, an ideal 50 ohm line of 0.5 ns, 10 pF
    * - Trials
-     - each driver's edge delayed by a uniform draw of 0 ps to 100 ps
+     - each driver's edge delayed by a uniform draw of 0 ps to 100 ps, seed 1
    * - Edges
      - all falling (ground bounce), then all rising (supply droop)
 
@@ -38,14 +40,30 @@ Deltas, Temperature Coefficients") over the TopMetal2 width of each rail in
 the kit's LEF of sg13g2_IOPadOut30mA (45 um of IOVDD, 50 um of IOVSS) and the
 80 um pad pitch. The metals below it would lower the resistance further.
 
-A series inductance per pitch stops ngspice-45 with "Timestep too small", so
-the ring is resistive. Where a damped ring of 50 pH per pitch does run (N = 16,
-typ, falling), the resistive ring gave 1.4% less bounce and 2.3% less
-quiet-line peak in a review's runs. The decks run at reltol 1e-4 with 100
-Newton iterations per time point. Under every option set tried so far, some
-ring of the CI sample or of its planted fault stopped with "Timestep too small"
-at the min corner, so the study is not yet part of signoff
-(``signoff/pending``, ``study:convergence``).
+The specification asks for an inductance per pitch as well. The one that the
+ring leaves out is the self-inductance of a TopMetal2 bar of one pitch, as wide
+as the rail and 3 um thick (TTM2, same document, section 2.16 "Layer Thickness
+Values"): 29.4 pH on IOVDD and 28.0 pH on IOVSS. It is a lower bound, because
+the mutual inductance between pitches adds about as much again. With it, rings
+of the CI sample stop in ngspice with "Timestep too small", also with Gear
+integration and with 10 ohm across each inductor, so it stands in
+``signoff/pending`` as ``study:ring_inductance``. In a review's runs at N = 16,
+typ, falling, the bounce was 0.984 V without it, 0.997 V with it and 1.008 V
+with the mutual inductance too, so the ring here reads about 1% to 2.5% low at
+the largest N.
+
+The rings and the single-driver runs read a copy of the kit netlist in which
+the transistors of a subcircuit that share every node, model and parameter are
+one instance with m set to their count (``build/kit/sg13g2_io_merged.spi``).
+The kit's MOS subcircuits pass m to the model as its multiplier, so it is the
+same circuit. It holds 53 transistor instances in place of 413, and a ring of
+one driver takes about 5 s of CPU time in place of 70 s to 100 s. On the kit
+netlist some rings of the CI sample stopped with "Timestep too small" under
+every ngspice option set tried. The test ``study-merge-second-simulation`` runs
+the falling ring of N = 1 at min on both netlists and holds the bounce, the
+quiet line's peaks and the pins' di/dt within 0.1% of each other (they agree
+within 0.01%). The ring decks run at reltol 1e-4 with 100 Newton iterations
+per time point.
 
 What is measured
 ----------------
@@ -72,94 +90,316 @@ What is measured
    * - Peak di/dt
      - the largest slope of a current over 20 ps
 
-The ratio A/B is a finding, not a pass mark. Method A is not an upper bound:
-at N = 1 the supply pads ring with the pin inductance and the ring's ground
-current rises faster than the lone driver's, so A/B is below 1.
+The full study
+--------------
+
+The tables below are those of ``build/report/study.txt`` from one run of
+``make study`` at commit cc0cf01, in a clean clone with an empty run cache on
+the 8 cores of this machine, on 2026-12-20. Voltages are in mV. A worst is
+Method A with every edge aligned; B and the quiet line are the median and the
+worst of 20 trials; C is the root of v = L N di/dt(v).
+
+Falling edges (ground bounce at typ):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - A worst
+     - B median
+     - B worst
+     - A/B median
+     - A/B worst
+     - C
+     - Quiet median
+     - Quiet worst
+   * - 1
+     - 116.4
+     - 143.2
+     - 143.5
+     - 0.813
+     - 0.815
+     - 112.4
+     - 55.5
+     - 55.5
+   * - 2
+     - 232.8
+     - 248.5
+     - 250.1
+     - 0.935
+     - 0.948
+     - 217.0
+     - 100.3
+     - 100.4
+   * - 4
+     - 465.6
+     - 408.6
+     - 411.8
+     - 1.135
+     - 1.143
+     - 403.6
+     - 172.8
+     - 173.0
+   * - 6
+     - 698.4
+     - 535.5
+     - 540.8
+     - 1.296
+     - 1.302
+     - 562.3
+     - 231.2
+     - 231.4
+   * - 8
+     - 931.2
+     - 648.1
+     - 652.0
+     - 1.430
+     - 1.439
+     - 695.1
+     - 279.7
+     - 279.9
+   * - 12
+     - 1396.9
+     - 826.5
+     - 831.3
+     - 1.679
+     - 1.686
+     - 908.9
+     - 357.2
+     - 357.4
+   * - 16
+     - 1862.5
+     - 969.4
+     - 977.5
+     - 1.909
+     - 1.913
+     - 1068.6
+     - 419.3
+     - 419.5
+
+Rising edges (supply droop at typ):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - A worst
+     - B median
+     - B worst
+     - A/B median
+     - A/B worst
+     - C
+     - Quiet median
+     - Quiet worst
+   * - 1
+     - 56.9
+     - 66.2
+     - 66.3
+     - 0.860
+     - 0.861
+     - 54.8
+     - 2.4
+     - 2.5
+   * - 2
+     - 113.8
+     - 123.6
+     - 126.4
+     - 0.920
+     - 0.986
+     - 105.6
+     - 4.4
+     - 4.5
+   * - 4
+     - 227.6
+     - 223.7
+     - 230.4
+     - 1.016
+     - 1.069
+     - 197.3
+     - 8.2
+     - 8.3
+   * - 6
+     - 341.5
+     - 306.8
+     - 314.8
+     - 1.111
+     - 1.137
+     - 277.9
+     - 11.4
+     - 11.6
+   * - 8
+     - 455.3
+     - 384.6
+     - 389.9
+     - 1.182
+     - 1.210
+     - 349.4
+     - 14.1
+     - 14.2
+   * - 12
+     - 682.9
+     - 509.5
+     - 514.2
+     - 1.338
+     - 1.353
+     - 471.4
+     - 18.0
+     - 18.2
+   * - 16
+     - 910.6
+     - 619.4
+     - 626.1
+     - 1.467
+     - 1.474
+     - 572.1
+     - 21.0
+     - 21.1
+
+Every Method C root lies inside its measured curve at typ, so no N is a miss.
+Over the 20 trials the bounce moves by at most 11.2 mV on falling edges
+(N = 16) and 18.1 mV on rising edges (N = 4), so the 0 ps to 100 ps spread of
+the edges matters little against N itself. The report's histograms show the
+spread per N.
+
+What the ratio A/B says
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ratio A/B is a finding, not a pass mark. Method A is not an upper bound at
+small N: at N = 1 the supply pads ring with the pin inductance and the ring's
+ground current rises faster than the lone driver's, so A/B is 0.81 on falling
+edges and 0.86 on rising edges. From N = 4 on, A overstates the bounce, and
+more so as N grows (1.91 at N = 16, falling), because the drivers of the ring
+see their own bounce and slow down, which the sum of lone drivers leaves out.
+Method C, which lowers one driver's supply, follows that loss of drive: it
+lies between 21% below B (N = 1) and 10% above it (N = 16) on falling edges,
+and 8% to 17% below it on rising edges. The quiet output is held low, so on rising edges its line
+moves little: the droop appears on the rail, not on a low output.
 
 Second calculation
 ------------------
 
-At N = 1 the ring's bounce is compared with (L / 2) times the peak 20 ps slope
-of the summed current of its two ground pins, with L the ring's defined pin
-inductance. The error is taken against the calculated value, and the spec row
-``calculation_error_study`` is to hold it at 5% once the study bench is in
-signoff (``signoff/pending``, ``study:convergence``). The ring's resistance is the only
-term that the calculation leaves out; reviews measured -0.11% to -0.53% at
-N = 1 and -1.01% with a ring of 50 pH per pitch, so 5% leaves room for the
-ring and catches a wrong pin inductance. The planted patch
+At N = 1 the ring's bounce (or droop) is compared with (L / 2) times the peak
+20 ps slope of the summed current of its two ground (or supply) pins, with L
+the ring's defined pin inductance, and the error is taken against the
+calculated value. The spec rows ``calculation_error_sample`` (the worst of the
+CI sample's six rings of N = 1) and ``calculation_error_study`` (the falling
+ring of trial 1, in a bench of its own) hold it at 5%. The calculation leaves
+out the ring itself. The full study's worst is 0.45% on falling edges and
+0.56% on rising edges over 20 trials, and a review measured that the ring's
+left-out inductance would add 0.2 to 0.7 points (1.5% at most), so 5% leaves
+room for the ring and catches a wrong pin inductance. The planted patch
 ``ground_inductance_doubled`` doubles the ground pins' inductance in the deck
-and leaves the definition alone; at max it gave 100.15% in a run outside
-signoff, and at min its ring stopped with "Timestep too small".
+and leaves the definition alone; in the signoff run below it gave 100.11% to
+100.72% at the three corners.
 
 The CI sample
 -------------
 
-The figures below are those of the CI sample, one trial of N = 1, 4 and 8, from
-the study bench of commit a09d160 run outside signoff at typ and max on
-2026-12-20, with the ring decks at reltol 1e-4 and gmin 1e-10 S (an earlier
-option set than the one now in ``templates/ring.sp``). They are not the full
-study. Voltages are in mV.
+CI runs three trials of N = 1, 4 and 8, both edges, with Methods A, B and C,
+at each of signoff's three corners, as the bench ``study_out30ma``. The figures
+below are those of ``signoff run signoff/wobbl.toml`` on the tree of commit
+cc0cf01 on 8 cores on 2026-12-20 (``SIGNOFF PASS``). Each is a stretch row with
+no bound, and the ratios and the bounce are also goals with no bound. Bounce
+and the quiet line are the worst trial in mV, A/B the median.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, edges
      - N
-     - A (worst)
-     - B
-     - A/B (trial)
-     - C
-     - Quiet far end
+     - B worst
+     - A/B
+     - Quiet worst
      - Second calculation
    * - typ, falling
      - 1 / 4 / 8
-     - 116.4 / 465.6 / 931.2
-     - 143.3 / 411.4 / 650.5
-     - 0.812 / 1.131 / 1.427
-     - 112.4 / 403.6 / 695.1
-     - 55.4 / 172.9 / 279.8
-     - 0.38% / 0.14% / 0.19%
+     - 143.32 / 411.46 / 651.14
+     - 0.8121 / 1.1342 / 1.4267
+     - 55.46 / 172.95 / 279.84
+     - 0.33%
    * - typ, rising
      - 1 / 4 / 8
-     - 56.9 / 227.6 / 455.3
-     - 66.1 / 229.6 / 388.2
-     - 0.861 / 0.991 / 1.172
-     - 54.8 / 197.3 / 349.4
-     - 2.5 / -8.3 / -14.2
-     - 0.50% / 0.53% / 0.52%
+     - 66.17 / 229.63 / 388.85
+     - 0.8603 / 1.0127 / 1.1721
+     - 2.45 / 8.34 / 14.22
+     - 0.54%
+   * - min, falling
+     - 1 / 4 / 8
+     - 53.13 / 178.61 / 307.43
+     - 0.8543 / 1.018 / 1.18
+     - 21.73 / 79.26 / 140.38
+     - 0.09%
+   * - min, rising
+     - 1 / 4 / 8
+     - 30.4 / 110.14 / 197.12
+     - 0.8288 / 0.917 / 1.0224
+     - 1.27 / 4.35 / 7.06
+     - 0.37%
    * - max, falling
      - 1 / 4 / 8
-     - 248.9 / 995.6 / 1991.1
-     - 278.3 / 705.1 / 1047.3
-     - 0.894 / 1.410 / 1.890
-     - 235.6 / 780.1 / 1219.2
-     - 106.8 / 289.9 / 440.3
-     - 0.10% / 0.14% / 0.19%
+     - 278.42 / 705.19 / 1048.1
+     - 0.8934 / 1.4138 / 1.8903
+     - 106.84 / 289.96 / 440.31
+     - 0.11%
    * - max, rising
      - 1 / 4 / 8
-     - 103.2 / 412.7 / 825.3
-     - 142.9 / 460.5 / 722.1
-     - 0.722 / 0.896 / 1.141
-     - 97.7 / 337.7 / 573.8
-     - 6.0 / -13.6 / -21.7
-     - 0.53% / 0.40% / 0.60%
-
-The quiet output is held low, so on rising edges its line moves little: the
-droop appears on the rail, not on a low output.
+     - 142.95 / 460.37 / 723.5
+     - 0.7217 / 0.9222 / 1.1408
+     - 6.01 / 13.64 / 21.66
+     - 0.69%
 
 Cost
 ----
 
-In the same runs one ring took 76 s of CPU time at N = 1, 117 s to 147 s at
-N = 4 and 161 s to 165 s at N = 8 at typ, and 68 s to 74 s, 93 s to 105 s and
-156 s to 173 s at max, with one thread. In a review's runs the four supply pad cells took 55 s of a 66 s ring of
-N = 1 (the IOVDD pad's clamp alone holds 172 transistors), and each driver
-added about 12 s. A single-driver run of Method C takes about 4.5 s.
+One ring is one ngspice run with one thread. Its CPU time in the full study
+grows about linearly with N:
 
-The full study
---------------
+.. list-table::
+   :header-rows: 1
 
-The full study (20 trials of every N at typ, 280 rings) has not run yet, so
-its tables, the histograms over 20 trials and its wall and CPU times are not in
-this page. From the ring costs above it needs roughly 12 hours of CPU time. It
-stands in ``signoff/pending`` as ``study:report``.
+   * - N
+     - Falling, median s
+     - Falling, most s
+     - Rising, median s
+     - Rising, most s
+   * - 1
+     - 3.7
+     - 4.7
+     - 6.2
+     - 6.4
+   * - 2
+     - 5.8
+     - 7.7
+     - 8.8
+     - 9.7
+   * - 4
+     - 8.7
+     - 11.6
+     - 13.8
+     - 16.2
+   * - 6
+     - 11.1
+     - 15.8
+     - 20.4
+     - 22.5
+   * - 8
+     - 13.8
+     - 17.6
+     - 24.6
+     - 27.6
+   * - 12
+     - 30.9
+     - 32.4
+     - 36.2
+     - 39.2
+   * - 16
+     - 45.7
+     - 49.1
+     - 52.1
+     - 56.7
+
+The full study is 316 runs (280 rings and 36 single-driver runs of Methods A
+and C). Its runs took 5688 s of CPU time in 769 s of wall time on 8 workers, a
+parallel efficiency of 93% (CPU time over wall time times workers). The whole
+``make study``, with its set-up step in a clean clone and the report, took
+14 min 18 s. The CI sample costs 270 s to 290 s of CPU time per corner.

@@ -186,7 +186,7 @@ test study-report {the report states the ring, the cost per N, the efficiency, t
         [lsearch -inline -glob $text "typ    fall    1*"] [lsearch -inline -glob $text "typ    fall    4*"] \
         [lsearch -inline -glob $text "second calculation*"] \
         [llength [lsearch -all -glob $text "*miss (last 300.0 mV)*"]] \
-        [file exists [file join [wobbl::build report] study_quiet_histogram_fall.png]]
+        [file exists [file join [wobbl::build report] study_histogram_quiet_far_fall.png]]
 } -result {1 {parallel efficiency (CPU time over wall time times workers): 80%} {typ    fall    1      2       5.0       6.0} {typ    fall    4      2      12.0      14.0} {second calculation at N = 1, (L/2) di/dt of the pins against B: worst 0.70% over 2 trials} 1 1}
 
 test study-report-refuses {a study file that is garbled or holds no results fails} -body {

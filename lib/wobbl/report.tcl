@@ -2,6 +2,7 @@
 
 namespace eval ::wobbl::report {
     variable bins 8
+    variable histograms {}
 }
 
 proc ::wobbl::report::mv {volts} {
@@ -19,6 +20,7 @@ proc ::wobbl::report::method_c {found} {
 # the table and histograms of one corner and edge
 proc ::wobbl::report::section {corner sense entry} {
     variable bins
+    variable histograms
     set what [expr {$sense eq "fall" ? "falling edges: ground bounce, on-die IOVSS at the quiet driver against board ground" \
         : "rising edges: supply droop, board IOVDD less the on-die IOVDD at the quiet driver"}]
     set lines [list "" "corner $corner, $what" \
@@ -47,6 +49,9 @@ proc ::wobbl::report::section {corner sense entry} {
             set edges [::wobbl::bounce::bin_edges $values $bins]
             lappend lines "" "histogram of the $label over [llength $values] trials, N = $count, $corner, $sense (mV):"
             lappend lines {*}[::wobbl::bounce::histogram_lines $values $edges mV]
+            foreach tally [::wobbl::bounce::histogram $values $edges] left [lrange $edges 0 end-1] right [lrange $edges 1 end] {
+                lappend histograms [list $corner $sense $count $key [format %.6g $left] [format %.6g $right] $tally]
+            }
         }
     }
     return $lines
@@ -105,6 +110,7 @@ proc ::wobbl::write_study_report {{path ""}} {
             [expr {100.0 * [dict get $study cpu] / ([dict get $study wall] * [dict get $study workers])}]]]
     set points {}
     set curves {}
+    set report::histograms {}
     dict for {corner senses} [dict get $study methods] {
         dict for {sense entry} $senses {
             lappend lines {*}[report::section $corner $sense $entry]
@@ -126,19 +132,22 @@ proc ::wobbl::write_study_report {{path ""}} {
     set report [write_text [build report study.txt] "[join $lines \n]\n"]
     report::data_file study_trials.dat "corner edge N B_mV A_trial_mV quiet_far_mV" $points
     report::data_file study_methods.dat "corner edge N A_worst_mV C_mV" $curves
+    report::data_file study_histograms.dat "corner edge N figure left_mV right_mV trials" $report::histograms
     set corner [lindex [dict keys [dict get $study methods]] 0]
-    report::plots $corner [dict keys [dict get $study methods $corner]]
+    set senses [dict keys [dict get $study methods $corner]]
+    report::plots $corner $senses \
+        [lsort -integer [dict keys [dict get $study methods $corner [lindex $senses 0] counts]]]
     say "write_study_report: $report"
     return $report
 }
 
 # draw the plots with gnuplot into build/report
-proc ::wobbl::report::plots {corner senses} {
+proc ::wobbl::report::plots {corner senses counts} {
     if {[catch {exec gnuplot --version} version]} {
         ::wobbl::fail "gnuplot is not on PATH or does not start: $version"
     }
     set folder [::wobbl::build report]
-    set script [string map [list @DIR@ $folder @CORNER@ $corner @EDGES@ $senses] {
+    set script [string map [list @DIR@ $folder @CORNER@ $corner @EDGES@ $senses @COUNTS@ $counts] {
         set terminal pngcairo size 900,600
         set datafile missing "NaN"
         set key left top
@@ -146,25 +155,37 @@ proc ::wobbl::report::plots {corner senses} {
         set ylabel "mV"
         do for [edge in "@EDGES@"] {
             set output sprintf("@DIR@/study_bounce_%s.png", edge)
-            set title sprintf("Ring study, @CORNER@, %s edges: bounce against N", edge)
+            set title sprintf("Ring study, @CORNER@, %s edges: bounce against N", edge eq "fall" ? "falling" : "rising")
             plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? $3 : 1/0):4 with points title "B per trial", \
                  "@DIR@/study_methods.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? $3 : 1/0):4 with linespoints title "A worst", \
                  "@DIR@/study_methods.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? $3 : 1/0):5 with linespoints title "C"
             set output sprintf("@DIR@/study_quiet_%s.png", edge)
-            set title sprintf("Ring study, @CORNER@, %s edges: quiet line's far-end peak against N", edge)
+            set title sprintf("Ring study, @CORNER@, %s edges: quiet line's far-end peak against N", edge eq "fall" ? "falling" : "rising")
             plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? $3 : 1/0):6 with points title "B per trial"
-            set output sprintf("@DIR@/study_histogram_%s.png", edge)
-            set title sprintf("Ring study, @CORNER@, %s edges: bounce over the trials", edge)
-            set xlabel "bounce (mV)"
-            set ylabel "trials"
-            set style fill solid 0.5
-            binwidth = 10
-            bin(x) = binwidth * floor(x / binwidth)
-            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? bin($4) : 1/0):(1.0) smooth frequency with boxes title "B"
-            set output sprintf("@DIR@/study_quiet_histogram_%s.png", edge)
-            set title sprintf("Ring study, @CORNER@, %s edges: quiet line's far-end peak over the trials", edge)
-            set xlabel "quiet-line peak (mV)"
-            plot "@DIR@/study_trials.dat" using (strcol(2) eq edge && strcol(1) eq "@CORNER@" ? bin($6) : 1/0):(1.0) smooth frequency with boxes title "B"
+            do for [figure in "b quiet_far"] {
+                set terminal pngcairo size 1200,700
+                set output sprintf("@DIR@/study_histogram_%s_%s.png", figure, edge)
+                set multiplot layout 2,4 title sprintf("Ring study, @CORNER@, %s edges: %s over the trials, per N", \
+                    edge eq "fall" ? "falling" : "rising", figure eq "b" ? "bounce" : "quiet line's far-end peak")
+                set xlabel "mV"
+                set ylabel "trials"
+                set style fill solid 0.5
+                set key off
+                set xtics rotate by -45 font ",7"
+                set format x "%.2f"
+                set yrange [0:*]
+                do for [count in "@COUNTS@"] {
+                    set title sprintf("N = %s", count)
+                    plot "@DIR@/study_histograms.dat" using (strcol(1) eq "@CORNER@" && strcol(2) eq edge \
+                        && strcol(3) eq count && strcol(4) eq figure ? ($5 + $6) / 2 : 1/0):7:($6 - $5) with boxes
+                }
+                unset multiplot
+                set xtics norotate font ""
+                set format x "% h"
+                set autoscale y
+                set key left top
+                set terminal pngcairo size 900,600
+            }
             set xlabel "N (switching drivers)"
             set ylabel "mV"
         }

@@ -66,9 +66,11 @@ delays. It reports the ground bounce and supply droop of the whole ring
 (Method B) beside the independent-driver estimate (Method A) and the
 supply-sensitivity estimate (Method C), and the quiet line's peak.
 `build/report/study.txt` holds the tables and text histograms, and the plots
-are drawn into `build/report/` by gnuplot. A full run takes hours of CPU time.
-The study is not yet part of CI, because some of its rings stop in ngspice with
-"Timestep too small" (see `signoff/pending`).
+are drawn into `build/report/` by gnuplot. The rings read a copy of the kit
+netlist whose parallel transistors are merged into one instance each, which
+gives the same circuit at a tenth of the cost. CI runs a sample of the study
+(three trials of N = 1, 4 and 8 at each corner) as a signoff bench, and
+`doc/study.rst` holds the results and the cost of a full run.
 
 ## Peer parser
 
