@@ -121,10 +121,11 @@ test study-merge-case {transistors that share nodes, model and parameters merge 
     studytest::merge kit_merge.spi
 } -result {0 8 5 {{.subckt nokit_clamp iovss iovdd pad gate} {Xa0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=4} {Xb0 pad gate iovss iovss sg13_hv_nmos l=0.6um w=4.4um m=2} {Xc0 iovss gate pad iovss sg13_hv_nmos l=0.5um w=4.4um m=1} {Xd0 iovss pad dantenna l=1.26um w=27.78um} {Xd1 iovss pad dantenna l=1.26um w=27.78um} {Xp0 pad gate iovdd iovdd sg13_hv_pmos l=0.6um w=6.66um m=1} {.ends nokit_clamp} {.subckt nokit_pad iovss iovdd pad gate} {Xclamp0 iovss iovdd pad gate nokit_clamp} {Xclamp1 iovss iovdd pad gate nokit_clamp} {Xa0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=1} {.ends nokit_pad}}}
 
-test study-merge-refuses {a continuation line, a garbled multiplier, a missing file or no transistor at all fails} -body {
+test study-merge-refuses {a continuation line, a garbled multiplier or node order, a missing file or no transistor at all fails} -body {
     list [studytest::merge kit_merge_continued.spi] [studytest::merge kit_merge_bad_m.spi] \
-        [studytest::merge kit_merge_none.spi] [lindex [studytest::merge kit_merge_missing.spi] 0]
-} -match glob -result {{1 {wobbl: */kit_merge_continued.spi: continuation lines are not read by the merge: '+ l=0.6um w=4.4um'}} {1 {wobbl: */kit_merge_bad_m.spi: nokit_clamp: cannot read the multiplier of 'Xa0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=two'}} {1 {wobbl: */kit_merge_none.spi: no transistor of {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos} to merge}} 1}
+        [studytest::merge kit_merge_none.spi] [lindex [studytest::merge kit_merge_missing.spi] 0] \
+        [studytest::merge kit_merge_node_after.spi]
+} -match glob -result {{1 {wobbl: */kit_merge_continued.spi: continuation lines are not read by the merge: '+ l=0.6um w=4.4um'}} {1 {wobbl: */kit_merge_bad_m.spi: nokit_clamp: cannot read the multiplier of 'Xa0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=two'}} {1 {wobbl: */kit_merge_none.spi: no transistor of {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos} to merge}} 1 {1 {wobbl: */kit_merge_node_after.spi: nokit_clamp: a node follows a parameter in 'Xa0 iovss gate pad l=0.6um iovss sg13_hv_nmos w=4.4um'}}}
 
 test study-merge-kit {the kit's IOVdd pad clamp and RC inverter shrink to a few instances and the rings read the copy} -body {
     studytest::setup
