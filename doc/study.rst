@@ -57,7 +57,7 @@ the transistors of a subcircuit that share every node, model and parameter are
 one instance with m set to their count (``build/kit/sg13g2_io_merged.spi``).
 The kit's MOS subcircuits pass m to the model as its multiplier, so it is the
 same circuit. It holds 53 transistor instances in place of 413, and a ring of
-one driver takes about 5 s of CPU time in place of 70 s to 100 s. On the kit
+one driver takes 4 s to 6 s of CPU time in place of 70 s to 100 s. On the kit
 netlist some rings of the CI sample stopped with "Timestep too small" under
 every ngspice option set tried. The test ``study-merge-second-simulation`` runs
 the falling ring of N = 1 at min on both netlists and holds the bounce, the

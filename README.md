@@ -67,8 +67,9 @@ delays. It reports the ground bounce and supply droop of the whole ring
 supply-sensitivity estimate (Method C), and the quiet line's peak.
 `build/report/study.txt` holds the tables and text histograms, and the plots
 are drawn into `build/report/` by gnuplot. The rings read a copy of the kit
-netlist whose parallel transistors are merged into one instance each, which
-gives the same circuit at a tenth of the cost. CI runs a sample of the study
+netlist whose parallel transistors are merged into one instance each: the same
+circuit, whose ring of one driver takes 4 s to 6 s of CPU time in place of 70 s
+to 100 s. CI runs a sample of the study
 (three trials of N = 1, 4 and 8 at each corner) as a signoff bench, and
 `doc/study.rst` holds the results and the cost of a full run.
 
