@@ -324,3 +324,26 @@ test runner-watchdog-within {a job inside ten times the longest run of its kind 
 test runner-watchdog-restored {the longest runs are back as they were} -body {
     expr {$::wobbl::runner::longest eq $::runner_test::longest}
 } -result 1
+
+# Two processes, as two benches of one signoff run, run the same deck at once.
+# Each must get its result, and the cache must hold one complete folder.
+test runner-shared-deck {two processes that run the same deck at once both succeed} -body {
+    set runs [runner_test::area runner_shared]
+    set deck "* shared deck\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 2u 0 10p\n.control\nset num_threads=1\nrun\n.endc\n.end\n"
+    set script [file join [file dirname $runs] run.tcl]
+    wobbl::write_text $script [string map [list @LIB@ [file join $::wobbl::root lib] @RUNS@ $runs @DECK@ [list $deck]] {
+        lappend auto_path @LIB@
+        package require wobbl
+        set result [lindex [wobbl::runner::run [list [dict create label "shared tran" kind tran deck @DECK@]] @RUNS@] 0]
+        puts "done [file tail [dict get $result dir]]"
+    }]
+    set pipes [lmap copy {1 2} {open [list | [info nameofexecutable] $script 2>@1] r}]
+    set outputs [lmap pipe $pipes {
+        set text [read $pipe]
+        list [catch {close $pipe}] [lindex [split [string trim $text] \n] end]
+    }]
+    set folders [glob -nocomplain -tails -directory $runs *]
+    list [lmap output $outputs {lindex $output 0}] [llength $folders] \
+        [file exists [file join $runs [lindex $folders 0] complete]] \
+        [expr {[lindex $outputs 0 1] eq "done [lindex $folders 0]"}]
+} -result {{0 0} 1 1 1}

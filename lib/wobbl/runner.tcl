@@ -323,20 +323,21 @@ proc ::wobbl::runner::run {jobs {root ""}} {
             }
             dict unset active $id
             set job [dict get $entry job]
-            set folder [dict get $job folder]
+            set work [dict get $entry work]
             set seconds [format %.1f [expr {([clock milliseconds] - [dict get $entry started]) / 1000.0}]]
             set reason [dict get $entry reason]
-            if {$reason eq "" && [catch {results $folder $job} result]} {
+            if {$reason eq "" && [catch {results $work $job} result]} {
                 set reason $result
             }
             if {$reason ne ""} {
-                lappend failures "[dict get $job label]: $reason (run folder $folder)"
+                lappend failures "[dict get $job label]: $reason (run folder $work)"
                 ::wobbl::say "\[$finished/$total\] [dict get $job label] FAILED after $seconds s: $reason"
                 continue
             }
-            set cpu [cpu_seconds $folder]
-            ::wobbl::write_text [file join $folder timing.txt] "wall $seconds\ncpu $cpu\n"
-            ::wobbl::write_text [file join $folder complete] [dict get $job key]
+            set cpu [cpu_seconds $work]
+            ::wobbl::write_text [file join $work timing.txt] "wall $seconds\ncpu $cpu\n"
+            ::wobbl::write_text [file join $work complete] [dict get $job key]
+            dict set result dir [place $work [dict get $job folder] [dict get $job key]]
             dict set result seconds $seconds
             dict set result cpu $cpu
             lset results [dict get $job index] $result
@@ -349,10 +350,26 @@ proc ::wobbl::runner::run {jobs {root ""}} {
     return $results
 }
 
+# Another process (a bench that signoff runs beside this one) may run the same
+# deck at the same time, so each process runs in a folder of its own beside
+# the cache's and moves it into place only when it is complete.
+proc ::wobbl::runner::place {work folder key} {
+    set marker [file join $folder complete]
+    if {[file exists $marker] && [::wobbl::read_text $marker] eq $key} {
+        file delete -force $work
+        return $folder
+    }
+    file delete -force $folder
+    if {[catch {file rename $work $folder}]} {
+        return $work
+    }
+    return $folder
+}
+
 proc ::wobbl::runner::start {job spiceinit} {
     variable active
     variable longest
-    set folder [dict get $job folder]
+    set folder "[dict get $job folder].[pid]"
     file delete -force $folder
     file mkdir $folder
     ::wobbl::write_text [file join $folder deck.sp] [dict get $job deck]
@@ -367,7 +384,7 @@ proc ::wobbl::runner::start {job spiceinit} {
     set id $channel
     set limit [expr {10 * [dict get $longest [dict get $job kind]]}]
     set timer [after [expr {int($limit * 1000)}] [list ::wobbl::runner::stop $id $limit]]
-    dict set active $id [dict create job $job channel $channel started [clock milliseconds] \
+    dict set active $id [dict create job $job work $folder channel $channel started [clock milliseconds] \
         ended 0 reason "" timer $timer]
     fileevent $channel readable [list ::wobbl::runner::ended $id]
 }
