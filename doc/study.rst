@@ -402,4 +402,29 @@ The full study is 316 runs (280 rings and 36 single-driver runs of Methods A
 and C). Its runs took 5688 s of CPU time in 769 s of wall time on 8 workers, a
 parallel efficiency of 93% (CPU time over wall time times workers). The whole
 ``make study``, with its set-up step in a clean clone and the report, took
-14 min 18 s. The CI sample costs 270 s to 290 s of CPU time per corner.
+14 min 18 s.
+
+The CI sample was run by its bench at the three corners one after another, in
+clean clones on 2026-12-20 (``taskset``, one worker per core), of commit
+e99d1a0 on 2 cores and of commit 77af7c3 on 8 cores. The two differ in the run
+pool's folders only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cores
+     - CPU time of the runs
+     - Wall time of the runs
+     - Wall time of the bench, three corners
+   * - 2
+     - 805 s
+     - 444 s
+     - 464 s
+   * - 8
+     - 896 s
+     - 167 s
+     - 183 s
+
+The 2-core run shared the machine with a CI run pinned to the other cores.
+Each corner is a run pool of its own, 50 to 56 runs of which the rings of
+N = 8 are the longest, so 8 workers wait on the last rings of each corner.
