@@ -179,23 +179,25 @@ proc ::studytest::study {} {
 
 test study-report {the report states the ring, the cost per N, the efficiency, the second calculation and a miss} -body {
     studytest::setup
-    set path [file join [testing::temp_dir report] study.tcl]
+    set folder [testing::temp_dir report]
+    set path [file join $folder study.tcl]
     wobbl::write_text $path "[studytest::study]\n"
-    set text [split [wobbl::read_text [wobbl::write_study_report $path]] \n]
+    set text [split [wobbl::read_text [wobbl::write_study_report $path $folder]] \n]
     list [llength [lsearch -all -glob $text "*29.4 pH per pitch on IOVDD and 28.0 pH on IOVSS*"]] \
         [lsearch -inline -glob $text "parallel efficiency*"] \
         [lsearch -inline -glob $text "typ    fall    1*"] [lsearch -inline -glob $text "typ    fall    4*"] \
         [lsearch -inline -glob $text "second calculation*"] \
         [llength [lsearch -all -glob $text "*miss (last 300.0 mV)*"]] \
-        [file exists [file join [wobbl::build report] study_histogram_quiet_far_fall.png]]
+        [file exists [file join $folder study_histogram_quiet_far_fall.png]]
 } -result {1 {parallel efficiency (CPU time over wall time times workers): 80%} {typ    fall    1      2       5.0       6.0} {typ    fall    4      2      12.0      14.0} {second calculation at N = 1, (L/2) di/dt of the pins against B: worst 0.70% over 2 trials} 1 1}
 
 test study-report-refuses {a study file that is garbled or holds no results fails} -body {
     studytest::setup
-    set path [file join [testing::temp_dir report_bad] study.tcl]
+    set folder [testing::temp_dir report_bad]
+    set path [file join $folder study.tcl]
     wobbl::write_text $path "methods \{unclosed\n"
-    set garbled [testing::error_of [list wobbl::write_study_report $path]]
+    set garbled [testing::error_of [list wobbl::write_study_report $path $folder]]
     wobbl::write_text $path "wall 1.0 cpu 2.0\n"
-    list $garbled [testing::error_of [list wobbl::write_study_report $path]] \
-        [lindex [testing::error_of [list wobbl::write_study_report [file join [file dirname $path] missing.tcl]]] 0]
+    list $garbled [testing::error_of [list wobbl::write_study_report $path $folder]] \
+        [lindex [testing::error_of [list wobbl::write_study_report [file join $folder missing.tcl] $folder]] 0]
 } -match glob -result {{wobbl: write_study_report: * holds no study results} {wobbl: write_study_report: * holds no study results} wobbl:}

@@ -3,6 +3,7 @@
 namespace eval ::wobbl::report {
     variable bins 8
     variable histograms {}
+    variable folder {}
 }
 
 proc ::wobbl::report::mv {volts} {
@@ -80,14 +81,20 @@ proc ::wobbl::report::data_file {name header rows} {
     foreach row $rows {
         lappend lines [join $row " "]
     }
-    return [::wobbl::write_text [::wobbl::build report $name] "[join $lines \n]\n"]
+    variable folder
+    return [::wobbl::write_text [file join $folder $name] "[join $lines \n]\n"]
 }
 
-# write the text report and the plots of a study
-proc ::wobbl::write_study_report {{path ""}} {
+# write the text report and the plots of a study into a folder, build/report
+# unless given
+proc ::wobbl::write_study_report {{path ""} {folder ""}} {
     if {$path eq ""} {
         set path [build study study.tcl]
     }
+    if {$folder eq ""} {
+        set folder [build report]
+    }
+    set report::folder $folder
     set study [string trim [read_text $path]]
     if {[catch {dict size $study}] || ![dict exists $study methods]} {
         fail "write_study_report: $path holds no study results"
@@ -129,7 +136,7 @@ proc ::wobbl::write_study_report {{path ""}} {
         }
     }
     lappend lines {*}[report::cost [dict get $study rings]]
-    set report [write_text [build report study.txt] "[join $lines \n]\n"]
+    set report [write_text [file join $folder study.txt] "[join $lines \n]\n"]
     report::data_file study_trials.dat "corner edge N B_mV A_trial_mV quiet_far_mV" $points
     report::data_file study_methods.dat "corner edge N A_worst_mV C_mV" $curves
     report::data_file study_histograms.dat "corner edge N figure left_mV right_mV trials" $report::histograms
@@ -146,7 +153,7 @@ proc ::wobbl::report::plots {corner senses counts} {
     if {[catch {exec gnuplot --version} version]} {
         ::wobbl::fail "gnuplot is not on PATH or does not start: $version"
     }
-    set folder [::wobbl::build report]
+    variable folder
     set script [string map [list @DIR@ $folder @CORNER@ $corner @EDGES@ $senses @COUNTS@ $counts] {
         set terminal pngcairo size 900,600
         set datafile missing "NaN"
