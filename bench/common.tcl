@@ -15,6 +15,19 @@ proc setting {name} {
     return $::env($name)
 }
 
+# the corner's VDD: signoff's SIGNOFF_VDD, or the vdd parameter of its header
+proc corner_vdd {header} {
+    if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
+        return $::env(SIGNOFF_VDD)
+    }
+    foreach line [split [wobbl::read_text $header] \n] {
+        if {[regexp -nocase {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $line -> value]} {
+            return $value
+        }
+    }
+    bench_fail "SIGNOFF_VDD is not set and $header gives no .param vdd"
+}
+
 # the kind of a cell from its SPICE pins
 proc cell_kind {pins} {
     if {"pad" ni $pins} {

@@ -21,7 +21,8 @@ if {[catch {
     # with its V-t tables by both solves
     set candidates [wobbl::ibis::parse $candidate]
     set suffixes [wobbl::playback::suffixes $candidates]
-    set loads [wobbl::proof::loads [wobbl::proof::scale $candidates]]
+    set scale [wobbl::proof::scale $candidates]
+    set loads [wobbl::proof::loads $scale]
     foreach load $loads {
         set load_name [dict get $load name]
         foreach sense {rise fall} {
@@ -36,6 +37,45 @@ if {[catch {
                     lappend keys [list proof $name $method $load_name $sense]
                 }
             }
+        }
+    }
+
+    # edges into the Vcc/2 fixture, the reference of the final gates
+    set fixture [wobbl::proof::fixture_load $scale $vddio]
+    foreach sense {rise fall} {
+        set label "$cell $column proof-netlist-[dict get $fixture name]-$sense"
+        lappend jobs [wobbl::proof::netlist_job $label $fixture \
+            [wobbl::vt::edge_inputs $pad $supply $sense] $header $netlist $dut]
+        lappend keys [list proof netlist [dict get $fixture name] $sense]
+    }
+
+    # the two-stage driver, where the flow built one for this cell and corner:
+    # the same loads, a rise and a fall 3 ns apart, and a long hold after each edge
+    set stage_path [wobbl::stage::subckt_path $cell $column]
+    set staged [file exists $stage_path]
+    if {$staged} {
+        set stage [wobbl::proof::stage_instance $stage_path]
+        set vdd [corner_vdd $header]
+        foreach load $loads {
+            set load_name [dict get $load name]
+            foreach sense {rise fall} {
+                lappend jobs [wobbl::proof::stage_job "$cell $column stage-$load_name-$sense" $load \
+                    [wobbl::vt::edge_inputs $pad $supply $sense] $stage $vdd $vddio]
+                lappend keys [list proof stage edge $load_name $sense]
+            }
+        }
+        set pair_load [wobbl::proof::load_named $loads $wobbl::proof::pair_load]
+        set inputs [wobbl::proof::pair_inputs $pad $supply $wobbl::proof::pair_spacing]
+        lappend jobs [wobbl::proof::netlist_job "$cell $column proof-netlist-pair" $pair_load $inputs \
+            $header $netlist $dut] [wobbl::proof::stage_job "$cell $column stage-pair" $pair_load $inputs $stage $vdd $vddio]
+        lappend keys {proof netlist pair} {proof stage pair}
+        foreach sense {rise fall} {
+            set inputs [wobbl::vt::edge_inputs $pad $supply $sense]
+            lappend jobs [wobbl::proof::stage_job "$cell $column stage-hold-$sense" $pair_load \
+                $inputs $stage $vdd $vddio $wobbl::proof::hold $wobbl::proof::hold_step] \
+                [wobbl::proof::netlist_job "$cell $column proof-netlist-hold-$sense" $pair_load $inputs \
+                    $header $netlist $dut $wobbl::proof::hold $wobbl::proof::hold_step]
+            lappend keys [list proof stage hold $sense] [list proof netlist hold $sense]
         }
     }
 
@@ -72,6 +112,101 @@ if {[catch {
             }
         }
     }
+
+    # the final gates on every load against the fixture edge
+    set instance [lindex $dut 0]
+    foreach sense {rise fall} {
+        set reference [dict get $edges netlist [dict get $fixture name] $sense]
+        foreach gate $wobbl::proof::gates {
+            if {[catch {wobbl::proof::gate_crossing $reference $instance.$gate $sense $vddio} found]} {
+                bench_fail "[dict get $fixture name] $sense: [string map {{wobbl: } {}} $found];\
+                    see [dict get $reference dir]"
+            }
+            puts [format "note: %s, %s, %s %s: mid-swing crossing %.2f ps" \
+                $column $gate [dict get $fixture name] $sense [expr {$found * 1e12}]]
+        }
+        foreach load $loads {
+            set load_name [dict get $load name]
+            set result [dict get $edges netlist $load_name $sense]
+            foreach gate $wobbl::proof::gates {
+                if {[catch {wobbl::proof::gate_shift $result $reference $instance.$gate $sense $vddio} found]} {
+                    bench_fail "$load_name $sense: [string map {{wobbl: } {}} $found];\
+                        see [dict get $result dir] and [dict get $reference dir]"
+                }
+                puts [format "note: %s, %s, %s %s: mid-swing crossing %.2f ps, %+.2f ps against the Vcc/2 fixture" \
+                    $column $gate $load_name $sense [expr {[dict get $found crossing] * 1e12}] \
+                    [expr {[dict get $found shift] * 1e12}]]
+            }
+        }
+    }
+
+    # the two-stage driver on every load, the pair and the hold
+    set stage_figures {}
+    if {$staged} {
+        set stage_records {}
+        foreach load $loads {
+            set load_name [dict get $load name]
+            set far [dict get $load far]
+            foreach sense {rise fall} {
+                set reference [dict get $edges netlist $load_name $sense]
+                set result [dict get $edges stage edge $load_name $sense]
+                if {[catch {wobbl::proof::compare [wobbl::proof::far_end $reference $far] \
+                        [wobbl::proof::far_end $result $far] [dict get $load line_delay]} found]} {
+                    bench_fail "two-stage driver, $load_name $sense: [string map {{wobbl: } {}} $found];\
+                        see [dict get $reference dir] and [dict get $result dir]"
+                }
+                puts [format "note: two-stage driver, %s, %s %s: t50 netlist %.2f ps, driver %.2f ps, %.4f%%;\
+                    dt netlist %.2f ps, driver %.2f ps, %.4f%%" $column $load_name $sense \
+                    [expr {[dict get $found netlist delay] * 1e12}] [expr {[dict get $found playback delay] * 1e12}] \
+                    [dict get $found delay_error] [expr {[dict get $found netlist transition] * 1e12}] \
+                    [expr {[dict get $found playback transition] * 1e12}] [dict get $found slew_error]]
+                lappend stage_records [dict merge $found [dict create load $load_name sense $sense]]
+            }
+        }
+        set pair_name [dict get $pair_load name]
+        set far [dict get $pair_load far]
+        if {[catch {
+            wobbl::proof::pair_compare [wobbl::proof::far_end [dict get $edges netlist pair] $far] \
+                [wobbl::proof::far_end [dict get $edges stage pair] $far] \
+                [wobbl::proof::far_end [dict get $edges netlist $pair_name rise] $far] \
+                [wobbl::proof::far_end [dict get $edges netlist $pair_name fall] $far] \
+                $wobbl::proof::pair_spacing [dict get $pair_load line_delay]
+        } found]} {
+            bench_fail "two-stage driver, pair on $pair_name: [string map {{wobbl: } {}} $found];\
+                see [dict get $edges netlist pair dir] and [dict get $edges stage pair dir]"
+        }
+        foreach record $found {
+            puts [format "note: two-stage driver, %s, %s pair %s %.1f ns apart: t50 netlist %.2f ps, driver %.2f ps,\
+                %.4f%%; dt netlist %.2f ps, driver %.2f ps, %.4f%%" $column $pair_name [dict get $record sense] \
+                [expr {$wobbl::proof::pair_spacing * 1e9}] \
+                [expr {[dict get $record netlist delay] * 1e12}] [expr {[dict get $record playback delay] * 1e12}] \
+                [dict get $record delay_error] [expr {[dict get $record netlist transition] * 1e12}] \
+                [expr {[dict get $record playback transition] * 1e12}] [dict get $record slew_error]]
+            lappend stage_records [dict merge $record [dict create load "$pair_name pair"]]
+        }
+        foreach figure {delay_error slew_error} name {stage_delay_error_pct stage_slew_error_pct} {
+            set found [wobbl::proof::worst $stage_records $figure]
+            puts [format "note: two-stage driver, %s, worst %s %.4f%% on %s %s" $column $figure \
+                [dict get $found $figure] [dict get $found load] [dict get $found sense]]
+            lappend stage_figures [format "%s = %.4f" $name [dict get $found $figure]]
+        }
+        set held {}
+        foreach sense {rise fall} {
+            set result [dict get $edges stage hold $sense]
+            set reference [dict get $edges netlist hold $sense]
+            if {[catch {wobbl::proof::hold_error $result $reference $instance $far} found]} {
+                bench_fail "two-stage driver, hold after a $sense: [string map {{wobbl: } {}} $found];\
+                    see [dict get $result dir] and [dict get $reference dir]"
+            }
+            puts [format "note: two-stage driver, %s, %s at %.3g s after a %s on %s: %.6f V, the netlist's %.6f V;\
+                far end %.6f V, the netlist's %.6f V" $column [dict get $found gate] [dict get $found at] $sense \
+                $pair_name [dict get $found held] [dict get $found settled] [dict get $found far] [dict get $found far_settled]]
+            lappend held [dict merge $found [dict create sense $sense]]
+        }
+        set found [wobbl::proof::worst $held error]
+        lappend stage_figures [format "stage_hold_mv = %.4f" [expr {[dict get $found error] * 1e3}]]
+    }
+
     # the worst of each solve and model; the least-squares one is the figure
     set figures {}
     dict for {name model} $candidates {
@@ -122,4 +257,4 @@ if {[catch {
 } message]} {
     bench_fail $message
 }
-puts [join $figures \n]
+puts [join [concat $figures $stage_figures] \n]

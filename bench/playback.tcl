@@ -4,19 +4,6 @@
 set bench_name playback
 source [file join [file dirname [info script]] common.tcl]
 
-# the corner's VDD: signoff's SIGNOFF_VDD, or the vdd parameter of its header
-proc corner_vdd {header} {
-    if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
-        return $::env(SIGNOFF_VDD)
-    }
-    foreach line [split [wobbl::read_text $header] \n] {
-        if {[regexp -nocase {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $line -> value]} {
-            return $value
-        }
-    }
-    bench_fail "SIGNOFF_VDD is not set and $header gives no .param vdd"
-}
-
 bench_setup $argv
 set window 10e-9
 set path [file join build ibis [string tolower $cell].ibs]
@@ -99,6 +86,22 @@ if {[catch {
         }
     }
 
+    # the two-stage driver's DC states, where the flow built one for this cell and corner
+    set stage_path [wobbl::stage::subckt_path $cell $column]
+    set staged [file exists $stage_path]
+    set stage_states [lsearch -all -inline -not -exact $states off]
+    if {$staged} {
+        set stage [wobbl::proof::stage_instance $stage_path]
+        foreach state $stage_states {
+            set label "$cell $column stage-$state"
+            lappend jobs [dict create label $label kind dc dumps iv.dat deck [wobbl::deck::fill playback_stage_iv {} \
+                [dict merge $sweep [dict create TITLE $label SUBCKT [dict get $stage text] \
+                    VDD [corner_vdd $header] IOVDD $vddio INPUTS [wobbl::iv::state_inputs $pad $supply $state] \
+                    INSTANCE [dict get $stage instance]]]]]
+            lappend keys [list stage $state]
+        }
+    }
+
     set results [wobbl::runner::run $jobs [file join $folder runs]]
     set curves [dict create]
     set ramps [dict create]
@@ -122,6 +125,18 @@ if {[catch {
         puts [join [wobbl::playback::judge_lines $name $column $judged] \n]
         puts "note: model $name compared at [join [lmap {state list} $points {string cat [llength $list] " " $state}] {, }] points"
         lappend figures [format "iv_error_pct%s = %.4f" [dict get $suffixes $name] [dict get $judged error error]]
+    }
+
+    # the two-stage driver's pad and rail currents at every point of the sweep
+    if {$staged} {
+        set points [dict create]
+        foreach state $stage_states {
+            dict set points $state [dict keys [dict get $curves netlist $state pad]]
+        }
+        set netlist_states [dict filter [dict get $curves netlist] key {*}$stage_states]
+        set judged [wobbl::playback::judge stage $points $netlist_states [dict get $curves stage] $vcc]
+        puts [join [wobbl::playback::judge_lines "two-stage driver" $column $judged] \n]
+        lappend figures [format "stage_iv_error_pct = %.4f" [dict get $judged error error]]
     }
 
     # the file's [Ramp] against the netlist's edges

@@ -768,3 +768,179 @@ before that change was kept. It was not kept.
        quotes the sample's own errors.
      - ``doc/plan_changes.rst``; ``calculation_error_sample``.
 
+
+Review of the two-stage driver (third turn)
+-------------------------------------------
+
+The findings of the third turn of the plan's review are held by these tests and
+rows, or wait under the ``signoff/pending`` key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 15
+     - A driver that plays K(t) as pwl() sources from t = 0 plays one edge at
+       one instant, and the linear extension of its last segment drifts after
+       a long hold.
+     - high
+     - Fixed: a timer per gate and target edge, started at the input's
+       crossing and resting at 20 ns, reads each coefficient through pwl()
+       with guard rows that hold its first and last values.
+     - ``subckt-coefficient-time``, ``subckt-coefficient-reset``,
+       ``subckt-coefficient-hold``, ``subckt-coefficient-settled``; signoff
+       run: the pair of edges 3 ns apart in ``stage_delay_error_*`` and
+       ``stage_slew_error_*``, and the 1 us hold in ``stage_hold_*``.
+   * - 16
+     - Tables wired to node 0 and read in absolute voltages miss the loss of
+       drive that a bouncing rail causes.
+     - high
+     - Fixed: every table is read against its device's own rail and every
+       element sits between its node and that rail. The predriver's pull-down
+       returns to VSS, where the kit's level shifter has it.
+     - ``subckt-ports-text``, ``subckt-ports-currents``,
+       ``stage-rails-offset``, ``stage-rails-sum``, ``stage-rails-iovss``.
+   * - 17
+     - The two-stage model has no enable.
+     - high
+     - None yet: the driver plays the enabled cell only.
+     - ``signoff/pending`` ``stage:enable``.
+   * - 18
+     - Clamps taken from the classic tables are zero or an estimate for an
+       output-only cell.
+     - medium
+     - Fixed: the clamps are the off-state sweep split by its IOVSS and
+       IOVDD currents, three-stated for sg13g2_IOPadTriOut16mA and with both
+       gates held off for sg13g2_IOPadOut30mA.
+     - signoff run: ``stage_iv_error_out30ma`` and
+       ``stage_iv_error_triout16ma`` (pad, IOVDD and IOVSS currents at every
+       5 mV of the low and high states).
+   * - 19
+     - The driver's tables do not fit the 50 KB of a cell.
+     - medium
+     - None yet: the subcircuits under ``build/stage/`` take 117 KB to 159 KB
+       per corner; the file's ``[External Model]`` and its size come later.
+     - ``signoff/pending`` ``stage:ibis_file``; the sizes in
+       ``doc/method.rst``.
+
+Review of the built two-stage driver
+------------------------------------
+
+A fresh reviewer, given the specification and the changed plan of the
+two-stage driver (the plan's section and ``doc/plan_changes.rst``, Two-stage
+driver) only, worked S1 to S12 with short ngspice runs on the kit at typ. The
+review ran while the driver was being built, not before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - By the plan's own row rules the driver of sg13g2_IOPadOut30mA needs
+       about 28 KB of output-stage tables per corner, so the cell cannot fit
+       50 KB.
+     - high
+     - None here: the file's sizes are the next part (finding 19).
+     - ``signoff/pending`` ``stage:ibis_file``.
+   * - S2
+     - The predriver's tables and its coefficients hold at the corner's own
+       supplies only. With IOVDD 3.0 V the netlist's predriver drives 14% to
+       20% less, and the edge that a fixed predriver would give differs by
+       10% to 20% in 20% to 80% time.
+     - high
+     - None yet. Measured on the driver itself: with IOVDD 10% low the typ
+       driver of sg13g2_IOPadOut30mA misses by 8.6% in delay and 15.5% in
+       20% to 80% time. The ring study must not play the driver where its
+       supplies move that far until this is built.
+     - ``stage-supply-iovdd`` (listed miss); ``signoff/pending``
+       ``stage:supply``.
+   * - S3
+     - A gate axis that stops 25 mV inside each rail and holds there reads
+       the full drive low and adds to the clamps.
+     - medium
+     - None needed: the built axis has the gate-off row at 0 V, which is zero
+       by construction, and rows to 0.325 V past Vcc. The plan's sentence was
+       unclear and is reworded.
+     - signoff run: ``stage_iv_error_*`` at every 5 mV of the driven states.
+   * - S4
+     - Edges closer than the level shifter's switching time start from a
+       settled state that the predriver has not reached.
+     - medium
+     - Partly fixed: before the gate swings, the coefficient solve now holds
+       the edge's first state, so a new edge starts from coefficients that
+       match the old target's. At typ a rise and a fall 2 ns apart are within
+       0.7% and a 1 ns pulse peaks within 5.0% of the swing (both missed, by
+       5.2% and 13%, before the change). Pulses under 1 ns are not judged.
+     - ``stage-pulse``, ``stage-runt``; ``signoff/pending``
+       ``stage:close_edges``.
+   * - S5
+     - The driver has no ``c2p_en`` port, and enable edges are timed apart
+       from data edges.
+     - medium
+     - None yet (finding 17).
+     - ``signoff/pending`` ``stage:enable``.
+   * - S6
+     - A rule of 1 uA per core rail refuses sg13g2_IOPadInOut30mA, whose
+       receiver carries 38.8 uA from VDD to VSS.
+     - medium
+     - None needed: the check holds the net core current and the sum of all
+       rail currents against the pad's, each to 1 uA. The plan's sentence is
+       reworded.
+     - ``stage-rails-iovss``; the off-state sweep of ``measure_stage``.
+   * - S7
+     - The pad's charge split by the rail currents alone is 26% light inside
+       the rails, because part of it returns through the gate sources.
+     - medium
+     - None needed: the gate sources' share is the gate charge tables' row
+       at the gate-off drive, and each rail's pad charge is its rail current
+       less that share, so the pad's total is its measured capacitance. The
+       sum is printed per corner (``build/report/stage/CELL.txt``). The plan's
+       sentence is reworded.
+     - ``stage-rails-iovss``; signoff run: ``stage_delay_error_*`` on the
+       capacitive loads.
+   * - S8
+     - No planted fault reaches the two-stage driver.
+     - medium
+     - None here: the swapped V-t edges reach the driver's coefficients in
+       the next part. The length-doubled netlist copy reaches the driver,
+       because the merged copy is made from it.
+     - ``signoff/pending`` ``stage:ibis_file``; ``stage-hybrid`` (a doubled
+       charge table and crossed gates are caught).
+   * - S9
+     - The integrability gap of the gate-driven pad charge is not grid error:
+       it stays near 10% at 0.05 V, 0.1 V and 0.2 V steps.
+     - low
+     - None: the gap is reported per corner, and the pad charge is integrated
+       along the gate from the gate-off row. The driver meets the edge limit
+       with it.
+     - ``build/report/stage/CELL.txt``; signoff run: ``stage_*`` rows.
+   * - S10
+     - The hold's reference, the netlist's gate at 10 ns, is itself 0.47 mV
+       from where the gate is at 1 us, and the pad is not held at all.
+     - low
+     - Fixed: the netlist is run for the same 1 us and the driver's gates are
+       held against its gates at 1 us; both far ends are printed beside.
+     - signoff run: ``stage_hold_*``.
+   * - S11
+     - The mean of the predriver's two output capacitances leaves 12 uA at
+       the gate's slew, which the fixtures fold into the coefficients.
+     - low
+     - None: both values are reported, and the driver meets the edge limit on
+       loads the fixtures never saw.
+     - signoff run: ``stage_delay_error_*``, ``stage_slew_error_*``.
+   * - S12
+     - A timer resting at 20 V takes about 100 ps to reset, so an edge less
+       than 100 ps after the previous crossing starts late.
+     - low
+     - None: such edges lie far inside S4's.
+     - ``signoff/pending`` ``stage:close_edges``.

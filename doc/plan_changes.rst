@@ -526,3 +526,140 @@ bench of its own, whose row ``calculation_error_study`` the planted fault
 per corner and not the whole sample. The full study runs 20 trials of every N
 at typ.
 
+
+Two-stage driver
+----------------
+
+The plan gives the parts of the two-stage driver, its timers, its rails and its
+proof. Measuring it on sg13g2_IOPadTriOut16mA and sg13g2_IOPadOut30mA settled
+what the plan leaves open, and changed three of its statements.
+
+Where the plan changes
+~~~~~~~~~~~~~~~~~~~~~~
+
+* **The predriver's pull-down returns to VSS, not IOVSS.** In the kit netlist
+  the output inverter of each level shifter (``sg13g2_LevelUpInv`` in the
+  output-only cells, ``sg13g2_LevelUp`` in ``sg13g2_GateDecode``) has its NMOS
+  source and bulk on the core ground ``vss`` and its PMOS on ``iovdd``; the level
+  shifter has no IOVSS pin at all. The pull-down table is therefore read
+  against VSS (gate less VSS) and returns its current to VSS. The subcircuit
+  has the ports ``c2p pad iovdd iovss vdd vss``, and its input switches at half
+  of VDD less VSS.
+* **The pad's charge with both gates off is a table, not C_comp.** The pad's
+  small-signal capacitance with both gates off changes with the pad voltage
+  (on sg13g2_IOPadOut30mA at max, 201 fF to 226 fF between the rails, 329 fF
+  at 0.65 V below IOVSS and 610 fF at 0.75 V above IOVDD, where the diodes
+  conduct), so the driver carries it as two charge tables of the pad
+  voltage, one returned through IOVSS and one through IOVDD. Each is that
+  rail's measured current in the same AC runs that give the transistors'
+  charges, less the part that the gate sources carry, which is the row of the
+  gate charge tables at the gate-off drive; so the three add up to the pad's
+  measured capacitance. The classic model keeps C_comp.
+* **The clamps are the off-state sweep split by its rail currents.** For the
+  three-state cell the sweep is the cell three-stated; for the output-only cell
+  it is the output stage with both gates held off by sources, which is the
+  circuit of the forced-off copy. The current that returns through IOVSS is
+  one table (against the pad less IOVSS) and the current through IOVDD the
+  other (against IOVDD less the pad). The sweep fails when the net current
+  of the core rails, or the pad's current less the sum of all rail currents,
+  exceeds 1 uA.
+
+What the plan leaves open
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Every stage measurement reads the merged copy of the kit netlist
+  (``build/kit/sg13g2_io_merged.spi``), the same circuit as the kit netlist in
+  fewer instances (Ring study, below). A nested DC sweep of the output stage
+  takes 5 s of CPU time there and 39 s on the kit netlist; the AC grid takes
+  a tenth. The benches hold the driver against signoff's kit netlist.
+* The cell is rebuilt from its own instance lines: the instance that drives
+  both ``ngate`` and ``pgate`` is the predriver, the others are the output
+  stage. The fixture edges put a 0 V source between each predriver output and
+  its gate; the predriver and the output stage are otherwise measured alone
+  with the gates forced by sources.
+* **Predriver.** Its output is swept from 0.5 V below VSS to 0.5 V above IOVDD
+  in 10 mV steps in both input states (gate target high: the pull-up table,
+  against IOVDD less the gate; target low: the pull-down table, against the
+  gate less VSS). Rows are kept to 0.1% of the predriver's peak current
+  between the rails. The sweep points lie 5 mV either side of each rail and
+  both are always rows, so that a settled gate rests inside one straight
+  segment that reads its measured current. Its output capacitance is taken
+  at 100 MHz with the output at Vcc/2, in both input states: 5.4 fF and
+  11.5 fF at typ, because the weak level-shifter node behind it is held in one
+  state and not in the other. The driver uses their mean, split between IOVDD
+  and VSS as the AC rail currents split it.
+* **Coefficients.** Five edges of each sense into 50 ohm to 0, Vcc/4, Vcc/2,
+  3Vcc/4 and Vcc give, every 10 ps of a 10 ns window, five equations
+  Kup Iup + Kdn Idn = I_probe + C_pre dVgate/dt per gate. They are solved by
+  least squares with both coefficients held at zero or above, with a pull
+  toward the solution of the sample before (the settled state at the first
+  sample) of 0.1% of the predriver's peak current per unit of coefficient, and
+  a pull toward a settled state: the edge's first state (the old target's
+  coefficient 1, the other 0) at 0.1% until the mean gate of the fixtures
+  crosses Vcc/2, then its last state at 0.01%. A gate at its rail leaves one
+  coefficient unseen; without the first pull it wanders, without the second
+  the coefficient that holds a settled gate drifted to 0 in the tail of
+  sg13g2_IOPadTriOut16mA at max, and without its firmer first part the level
+  shifter's kick at the input's edge cleared both coefficients before the
+  gate moved. A negative coefficient turns a table into a negative
+  conductance: on sg13g2_IOPadTriOut16mA at max the played gate then ran away
+  to hundreds of volts. Each gate also has 1 GOhm to VSS, so that it has a DC
+  path at the first Newton step of an operating point, where the timers read
+  their tables' first rows. In the first 0.1 ns to 0.4 ns of each edge the level shifter
+  couples a kick into the gate that no non-negative pair can give, so the
+  largest residual there is 1% to 4% of the predriver's peak; elsewhere it is
+  below 0.3%. The table starts at the input's crossing of VDD/2 and keeps the
+  rows that hold both coefficients within 2e-4 of the samples.
+* **Output stage.** Each transistor is swept over a fine grid of pad voltage
+  (20 mV) and drive (50 mV, from its own rail), the other gate held off, less
+  its row with the gate at its rail. The pad axis spans -3.61 V to 7.21 V from
+  IOVSS for the NMOS and -4.21 V to 7.21 V from IOVDD for the PMOS, so that
+  the bench's sweep lies inside at every corner. Gate rows are chosen first,
+  so that linear interpolation between them is within half the bound, then the
+  pad rows of each, within the other half; the bound is that of the I-V tables,
+  0.5% of the larger of the transistor's full-drive peak between the rails and
+  2 mA. No fine grid point lies on a rail or on a gate at its rail (they lie
+  10 mV and 25 mV off), because a bend of a table where a settled pad rests
+  made ngspice crawl at sub-picosecond steps (sg13g2_IOPadOut30mA at max, a
+  falling edge into 33 ohm, 0.5 ns of line and 5 pF). The gate axis holds the
+  gate-off row at 0 V, which is zero by construction, and rows from 25 mV to
+  0.325 V past Vcc. Past the pad axis a row extends its end segment; past the
+  gate axis the drive is held at the end.
+* **Charges.** Each transistor's small-signal capacitances are taken at
+  100 MHz on a 0.1 V grid of drive (0 V to Vcc) and pad voltage (1.05 V
+  outside each rail, half a step off the rails), the other gate held off and
+  every gate source returned to node 0, so that the rail sources carry only
+  the cell's own currents. The gate charge is integrated from dQg/dVg and
+  dQg/dVpad; the gate-driven pad charge from dQpad/dVg, with the pad
+  capacitance less its gate-off row as its other derivative. Both are
+  integrated from the gate-off row along the gate. The two paths of
+  integration disagree by under 0.07% of the gate charge's swing, and by 2% to
+  15% of the gate-driven pad charge's, so that charge is not the integral of
+  one function (a review found the same gap at 0.05 V and 0.2 V steps, so it
+  is not grid error). Its rows are kept to 0.2% of each table's swing, and the
+  charges extend linearly past both axes. Each charge is played as the plan
+  says, a B-source voltage across 1 pF with its current copied by an F
+  element, with 1 ohm in series with the capacitor (1 ps). Under trapezoidal
+  integration the capacitor's current rings where a table bends, and ngspice
+  stopped or crawled at 10 fs steps once a driver had settled (sg13g2_IOPadOut30mA
+  at max into 33 ohm or 43 ohm, a 0.5 ns line and 5 pF or 10 pF); under Gear
+  integration those decks run. Every deck that plays the driver therefore
+  sets ``method=gear``; the netlist's decks keep ngspice's default.
+* **Timers.** Each gate has a timer for its rising and its falling target: it
+  counts 1 V per ns from the input's crossing, rests at 20 ns, and is pulled
+  to 0 V with a 10 ps time constant once the input lies in the last quarter
+  of the band on the other side (a reset that acted while the timer started
+  cost it 1 ps). A 1 GOhm leak gives it a DC path. The input's crossing is a
+  band of 10% of VDD either side of VDD/2, which a 50 ps input crosses in
+  10 ps. Each coefficient table holds its first value below 0 ns and its last
+  value to 1000 ns, so that the timer's rest reads the settled value, and a
+  table that runs past the timers' rest is refused.
+* **Proof.** The edge bench plays the driver on the eight unseen loads on the
+  netlist runs of the classic candidate, on a rise and a fall 3 ns apart into
+  100 ohm to 1.2 V (each edge judged at the levels of the netlist's single edge
+  of that sense on that load), and holds it 1 us after a rise and after a fall.
+  ``stage_hold_mv`` is the largest distance of either gate at 1 us from the
+  netlist's gate at 1 us of the same hold, with a limit of 1 mV. The
+  playback bench sweeps the driver's low and high states and judges the pad,
+  IOVDD and IOVSS currents at every 5 mV point, against the divisor of
+  ``iv_error_pct``.

@@ -36,6 +36,11 @@ foreach cell [lsearch -all -inline -not -exact $cells sg13g2_IOPadIn] {
     playback $cell
 }
 
+# the two-stage driver of the first two cells, whose final gates are state nodes
+foreach cell [lsearch -all -inline -regexp $cells {^sg13g2_IOPad(TriOut16mA|Out30mA)$}] {
+    measure_stage $cell
+}
+
 # the input cell has clamps, C_comp and thresholds, and no edges
 if {"sg13g2_IOPadIn" in $cells} {
     sweep_iv sg13g2_IOPadIn

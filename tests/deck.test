@@ -137,7 +137,7 @@ test deck-templates-known {every template the package fills places the pad or is
     set planted [string map [list "set num_threads=1\n" "" "@SUBCKT@\n" "@SUBCKT@\n.include @HEADER@\n"] \
         [wobbl::deck::template playback_edge]]
     list $filled [lmap name $filled {expr {$name in $pads}}] $problems [deck_test::behavioural_problems $planted]
-} -result {{bench_edge ccomp_ac ccomp_ramp edge edge_far iv playback_edge ring ring_driver} {1 1 1 1 1 1 0 1 1} {} {{loads the kit through @HEADER@} {loads a file: .include @HEADER@} {no 'set num_threads=1' in its .control block}}}
+} -result {{bench_edge ccomp_ac ccomp_ramp edge edge_far iv playback_edge playback_stage ring ring_driver stage_ac stage_dc stage_edge} {1 1 1 1 1 1 0 0 1 1 1 1 1} {} {{loads the kit through @HEADER@} {loads a file: .include @HEADER@} {no 'set num_threads=1' in its .control block}}}
 
 test deck-templates-hazards {every pad template carries the hazard lines in their places} -body {
     set problems {}

@@ -33,12 +33,12 @@ test pending-clean {two cells written and four listed pass} -body {
 
 test pending-accuracy {an accuracy row is refused, whichever figure it names} -body {
     set found {}
-    foreach figure {iv_error vt_delay_error vt_slew_error ramp_error} {
+    foreach figure {iv_error vt_delay_error vt_slew_error ramp_error stage_iv_error stage_delay_error stage_slew_error stage_hold} {
         set rows [concat [pendingtest::rows] [list [list wobbl:spec:${figure}_inout30ma "a measured miss here"]]]
         lappend found [llength [wobbl::pending::problems $rows [testing::cases pending_wobbl.toml] $pendingtest::both {}]]
     }
     set found
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test pending-cell-missing {a cell neither written nor listed is named} -body {
     set rows [lrange [pendingtest::rows] 1 end]

@@ -251,6 +251,159 @@ test proof-far-end-refuses {a missing, garbled, short or unordered dump fails} -
     set found
 } -result {{wobbl: run has no edge.dat dump} {wobbl: the edge.dat dump of run is garbled: it has no names or no rows} {wobbl: the edge.dat dump of run has no time and v(far) columns (it has time v(pad))} {wobbl: the edge.dat dump of run is garbled: row 2 has the field '1.229O1209e-09'} {wobbl: the edge.dat dump of run is garbled: row 2 has 1 fields, not 2} {wobbl: the edge.dat dump of run is garbled: its time does not increase at row 2} {wobbl: the edge.dat dump of run holds 1 rows}}
 
+# a waveform sampled at 10 ps, straight between the points {time volts ...}
+proc ::prooftest::pieces {points} {
+    variable step
+    set times {}
+    set values {}
+    set end [lindex $points end-1]
+    set index 0
+    for {set i 0} {$i <= round($end / $step)} {incr i} {
+        set t [expr {$i * $step}]
+        while {$t > [lindex $points [expr {$index + 2}]]} {
+            incr index 2
+        }
+        lassign [lrange $points $index [expr {$index + 3}]] t0 v0 t1 v1
+        lappend times $t
+        lappend values [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return [list $times $values]
+}
+
+# a netlist run whose dump holds the pad and both final gates of xdut
+proc ::prooftest::gate_result {ngate pgate} {
+    lassign $ngate times ngate_values
+    lassign $pgate -> pgate_values
+    set rows [lmap t $times n $ngate_values p $pgate_values {list $t 0.0 $n $p}]
+    return [dict create dir run dumps [dict create edge.dat \
+        [dict create names {time v(pad) v(xdut.ngate) v(xdut.pgate)} rows $rows]]]
+}
+
+test proof-gate-crossing {each gate's mid-swing crossing in its own sense, from the c2p 50% point, at the level of Vcc/2} -body {
+    # Rising c2p: ngate falls 3.3 V to 0 from 0.25 ns to 0.45 ns and crosses 1.65 V
+    # at 0.35 ns, pgate from 0.20 ns to 0.60 ns at 0.40 ns; less the 0.225 ns of
+    # the c2p 50% point, 125 ps and 175 ps. At a Vcc of 3.6 V the level is 1.8 V,
+    # crossed at 0.25 + 0.2 * 1.5 / 3.3 ns and 0.20 + 0.4 * 1.5 / 3.3 ns, so
+    # 115.909 ps and 156.818 ps.
+    set rise [prooftest::gate_result [prooftest::line 3.3 0 0.25e-9 0.45e-9] [prooftest::line 3.3 0 0.20e-9 0.60e-9]]
+    # Falling c2p: ngate rises from 0.25 ns to 0.85 ns (325 ps), pgate from 0.30 ns to 0.50 ns (175 ps).
+    set fall [prooftest::gate_result [prooftest::line 0 3.3 0.25e-9 0.85e-9] [prooftest::line 0 3.3 0.30e-9 0.50e-9]]
+    set found {}
+    foreach {result sense vcc} [list $rise rise 3.3 $fall fall 3.3 $rise rise 3.6] {
+        foreach gate {ngate pgate} {
+            lappend found [format "%s %s %.3f" $sense $gate \
+                [expr {[wobbl::proof::gate_crossing $result xdut.$gate $sense $vcc] * 1e12}]]
+        }
+    }
+    set found
+} -result {{rise ngate 125.000} {rise pgate 175.000} {fall ngate 325.000} {fall pgate 175.000} {rise ngate 115.909} {rise pgate 156.818}}
+
+test proof-gate-crossing-sense {a gate that first crosses the other way is timed at its crossing in its own sense} -body {
+    # ngate starts at 1.0 V and crosses 1.65 V going up at 0.278 ns, then falls
+    # 3.3 V to 0 from 0.50 ns to 0.70 ns and crosses going down at 0.60 ns, 375 ps
+    # from the c2p 50% point; pgate is the mirror image on a falling edge.
+    set up_first [prooftest::pieces {0 1.0 0.25e-9 1.0 0.35e-9 3.3 0.50e-9 3.3 0.70e-9 0 10e-9 0}]
+    set down_first [prooftest::pieces {0 2.3 0.25e-9 2.3 0.35e-9 0 0.50e-9 0 0.70e-9 3.3 10e-9 3.3}]
+    set rise [prooftest::gate_result $up_first $up_first]
+    set fall [prooftest::gate_result $down_first $down_first]
+    lassign $up_first times values
+    list [format %.3f [expr {[wobbl::proof::gate_crossing $rise xdut.ngate rise 3.3] * 1e12}]] \
+        [format %.3f [expr {[wobbl::proof::gate_crossing $fall xdut.pgate fall 3.3] * 1e12}]] \
+        [format %.3f [expr {([wobbl::vt::crossing $times $values 1.65] - 0.225e-9) * 1e12}]]
+} -result {375.000 375.000 53.261}
+
+test proof-gate-refuses {a missing dump or gate column, a garbled dump, a gate that stops short of mid-swing or crosses only the other way, a wrong edge or Vcc fails} -body {
+    set fall [prooftest::line 3.3 0 0.25e-9 0.45e-9]
+    set good [prooftest::gate_result $fall $fall]
+    set garbled [prooftest::gate_result $fall $fall]
+    dict set garbled dumps edge.dat rows [lreplace [dict get $garbled dumps edge.dat rows] 1 1 {1e-11 0.0 3.3 3.3S}]
+    set found {}
+    foreach {result node sense vcc} [list \
+            {dir run dumps {}} xdut.ngate rise 3.3 \
+            [dict create dir run dumps [dict create edge.dat [dict create names {time v(pad)} rows {{0 0} {1e-11 0}}]]] xdut.ngate rise 3.3 \
+            $good xdut.ngdate rise 3.3 \
+            $garbled xdut.pgate rise 3.3 \
+            [prooftest::gate_result [prooftest::line 3.3 1.651 0.25e-9 0.45e-9] $fall] xdut.ngate rise 3.3 \
+            [prooftest::gate_result [prooftest::line 3.3 1.649 0.25e-9 0.45e-9] $fall] xdut.ngate rise 3.3 \
+            [prooftest::gate_result $fall [prooftest::line 0 3.3 0.25e-9 0.45e-9]] xdut.pgate rise 3.3 \
+            [prooftest::gate_result $fall [prooftest::line 0 1.649 0.25e-9 0.45e-9]] xdut.pgate fall 3.3 \
+            $good xdut.ngate up 3.3 \
+            $good xdut.ngate rise 0 \
+            $good xdut.ngate rise vddio] {
+        lappend found [testing::error_of {wobbl::proof::gate_crossing $result $node $sense $vcc}]
+    }
+    join $found \n
+} -result {wobbl: run has no edge.dat dump
+wobbl: the edge.dat dump of run has no time and v(xdut.ngate) columns (it has time v(pad))
+wobbl: the edge.dat dump of run has no time and v(xdut.ngdate) columns (it has time v(pad) v(xdut.ngate) v(xdut.pgate))
+wobbl: the edge.dat dump of run is garbled: row 2 has the field '3.3S'
+wobbl: xdut.ngate never crosses its mid-swing level of 1.6500 V going down on the rise edge
+no error
+wobbl: xdut.pgate never crosses its mid-swing level of 1.6500 V going down on the rise edge
+wobbl: xdut.pgate never crosses its mid-swing level of 1.6500 V going up on the fall edge
+wobbl: an edge is rise or fall, not up
+wobbl: the gate level needs a positive Vcc, not 0
+wobbl: the gate level needs a positive Vcc, not vddio}
+
+test proof-gate-shift {a gate's shift on a load against the fixture edge, later and earlier, in both orders} -body {
+    # ngate crosses at 0.35 ns on the one and at 0.33 ns on the other; pgate at
+    # 0.40 ns and at 0.43 ns
+    set early [prooftest::gate_result [prooftest::line 3.3 0 0.23e-9 0.43e-9] [prooftest::line 3.3 0 0.23e-9 0.63e-9]]
+    set late [prooftest::gate_result [prooftest::line 3.3 0 0.25e-9 0.45e-9] [prooftest::line 3.3 0 0.20e-9 0.60e-9]]
+    set found {}
+    foreach {result reference} [list $late $early $early $late] {
+        foreach gate {ngate pgate} {
+            set shift [wobbl::proof::gate_shift $result $reference xdut.$gate rise 3.3]
+            lappend found [format "%s %.3f %.3f %+.3f" $gate [expr {[dict get $shift crossing] * 1e12}] \
+                [expr {[dict get $shift fixture] * 1e12}] [expr {[dict get $shift shift] * 1e12}]]
+        }
+    }
+    lappend found [testing::error_of {wobbl::proof::gate_shift $late [prooftest::gate_result \
+        [prooftest::line 3.3 1.7 0.25e-9 0.45e-9] [prooftest::line 3.3 0 0.2e-9 0.6e-9]] xdut.ngate rise 3.3}]
+} -result {{ngate 125.000 105.000 +20.000} {pgate 175.000 205.000 -30.000} {ngate 105.000 125.000 -20.000} {pgate 205.000 175.000 +30.000} {wobbl: xdut.ngate never crosses its mid-swing level of 1.6500 V going down on the rise edge}}
+
+test proof-fixture-load {the Vcc/2 fixture as a load: 50 ohm at scale 1, 500 ohm at scale 10, to half of each Vcc} -body {
+    lmap {scale vcc} {1 3.3 10 3.0 1.0 3.6} {
+        set load [wobbl::proof::fixture_load $scale $vcc]
+        list [dict get $load name] [dict get $load far] [dict get $load line_delay] [dict get $load window] \
+            [prooftest::elements [dict get $load lines]]
+    }
+} -result {{fixture_half pad 0 10e-9 {{rfixture pad fixture 50} {vfixture fixture 0 1.65}}} {fixture_half pad 0 10e-9 {{rfixture pad fixture 500} {vfixture fixture 0 1.5}}} {fixture_half pad 0 10e-9 {{rfixture pad fixture 50} {vfixture fixture 0 1.8}}}}
+
+test proof-gate-netlist {the fixture edges of sg13g2_IOPadTriOut16mA at typ in ngspice record both final gates, and each crosses mid-swing in its own sense after the c2p 50% point} -body {
+    testing::standard_setup
+    set folder [testing::temp_dir proof_gate_netlist]
+    set corner [wobbl::corner typ]
+    set header [wobbl::write_text [file join $folder header.spice] [join [list \
+        [wobbl::kit::model_lines $corner] ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" ".param vddio=[dict get $corner iovdd]"] \n]\n]
+    set pad [wobbl::pad sg13g2_IOPadTriOut16mA]
+    set fixture [wobbl::proof::fixture_load 1 [dict get $corner iovdd]]
+    set jobs {}
+    foreach sense {rise fall} {
+        lappend jobs [wobbl::proof::netlist_job "proof gate netlist $sense" $fixture \
+            [wobbl::vt::edge_inputs $pad {vdd {vdd}} $sense] $header [dict get [wobbl::kit::paths] spice] \
+            [wobbl::deck::dut $pad]]
+    }
+    set results [wobbl::runner::run $jobs [file join $folder runs]]
+    set problems {}
+    foreach sense {rise fall} result $results {
+        set names [dict get $result dumps edge.dat names]
+        if {$names ne {time v(pad) v(xdut.ngate) v(xdut.pgate)}} {
+            lappend problems "$sense: the dump holds $names"
+            continue
+        }
+        foreach gate {ngate pgate} {
+            set crossing [wobbl::proof::gate_crossing $result xdut.$gate $sense [dict get $corner iovdd]]
+            puts [format "  %s %s: mid-swing %.2f ps from the c2p 50%% point" $sense $gate [expr {$crossing * 1e12}]]
+            if {$crossing <= 0} {
+                lappend problems "$sense $gate crosses before the c2p 50% point"
+            }
+        }
+    }
+    set problems
+} -result {}
+
 test proof-scale {the loads are scaled by R_fixture over 50 ohm: 1 at 50 ohm, 10 at 500 ohm} -body {
     list [wobbl::proof::scale [dict create a [prooftest::fixture_model a {50 50 50}] b [prooftest::fixture_model b {50.0}]]] \
         [wobbl::proof::scale [dict create a [prooftest::fixture_model a {500 500 500}]]]
@@ -275,7 +428,7 @@ test proof-loads {each load's far node, line delay and window, and its resistors
         }
         list [dict get $load name] [dict get $load far] [dict get $load line_delay] [dict get $load window] $resistors
     }
-} -result {{termination_1v2 pad 0 10e-9 100} {series_line_5pf line5_far 0.5e-9 40e-9 33} {shunt_20pf pad 0 40e-9 25} {series_line_10pf line10_far 0.5e-9 40e-9 43} {shunt_10pf pad 0 40e-9 {}} {line_end_half end_far 0.5e-9 40e-9 50}}
+} -result {{termination_1v2 pad 0 10e-9 100} {series_line_5pf line5_far 0.5e-9 40e-9 33} {shunt_20pf pad 0 40e-9 25} {series_line_10pf line10_far 0.5e-9 40e-9 43} {shunt_10pf pad 0 40e-9 {}} {line_end_half end_far 0.5e-9 40e-9 50} {line75_end_1v2 end75_far 1e-9 15e-9 150} {series_2pf series2_far 0 10e-9 22}}
 
 test proof-loads-scale {a scale of 10 multiplies every resistance and changes nothing else but the windows} -body {
     set problems {}
@@ -305,13 +458,13 @@ test proof-loads-scale {a scale of 10 multiplies every resistance and changes no
         }
     }
     list $resistors $problems
-} -result {5 {}}
+} -result {7 {}}
 
-test proof-loads-windows {the 50 ohm loads keep 10 ns and 40 ns; the 500 ohm loads run 10 ns to 200 ns} -body {
+test proof-loads-windows {the 50 ohm loads run 10 ns to 40 ns; the 500 ohm loads run 10 ns to 200 ns} -body {
     lmap scale {1 10.0 1.0000000001 9.9999999999} {
         lmap load [wobbl::proof::loads $scale] {format "%s %g" [dict get $load name] [dict get $load window]}
     }
-} -result {{{termination_1v2 1e-08} {series_line_5pf 4e-08} {shunt_20pf 4e-08} {series_line_10pf 4e-08} {shunt_10pf 4e-08} {line_end_half 4e-08}} {{termination_1v2 1e-08} {series_line_5pf 1.2e-07} {shunt_20pf 6e-08} {series_line_10pf 2e-07} {shunt_10pf 6e-08} {line_end_half 4e-08}} {{termination_1v2 1e-08} {series_line_5pf 4e-08} {shunt_20pf 4e-08} {series_line_10pf 4e-08} {shunt_10pf 4e-08} {line_end_half 4e-08}} {{termination_1v2 1e-08} {series_line_5pf 1.2e-07} {shunt_20pf 6e-08} {series_line_10pf 2e-07} {shunt_10pf 6e-08} {line_end_half 4e-08}}}
+} -result {{{termination_1v2 1e-08} {series_line_5pf 4e-08} {shunt_20pf 4e-08} {series_line_10pf 4e-08} {shunt_10pf 4e-08} {line_end_half 4e-08} {line75_end_1v2 1.5e-08} {series_2pf 1e-08}} {{termination_1v2 1e-08} {series_line_5pf 1.2e-07} {shunt_20pf 6e-08} {series_line_10pf 2e-07} {shunt_10pf 6e-08} {line_end_half 4e-08} {line75_end_1v2 6e-08} {series_2pf 1.5e-08}} {{termination_1v2 1e-08} {series_line_5pf 4e-08} {shunt_20pf 4e-08} {series_line_10pf 4e-08} {shunt_10pf 4e-08} {line_end_half 4e-08} {line75_end_1v2 1.5e-08} {series_2pf 1e-08}} {{termination_1v2 1e-08} {series_line_5pf 1.2e-07} {shunt_20pf 6e-08} {series_line_10pf 2e-07} {shunt_10pf 6e-08} {line_end_half 4e-08} {line75_end_1v2 6e-08} {series_2pf 1.5e-08}}}
 
 test proof-loads-refuses {a scale that is not a positive number, or has no windows, fails} -body {
     lmap scale {0 -1 ten 2 1.001 9.999 10.001} {testing::error_of [list wobbl::proof::loads $scale]}
@@ -351,14 +504,15 @@ proc ::prooftest::playback_model {} {
     return $model
 }
 
-test proof-decks {the netlist and playback decks of each load place the same lines, and the playback runs in ngspice} -body {
+test proof-decks {the netlist and playback decks of each load place the same lines, the netlist deck records both final gates, and the playback runs in ngspice} -body {
     set model [prooftest::playback_model]
     set problems {}
     set jobs {}
     set loads [wobbl::proof::loads 1.0]
     foreach load $loads {
         set lines [split [dict get $load lines] \n]
-        set vector "wrdata edge.dat v([dict get $load far])"
+        set far "v([dict get $load far])"
+        set vectors [dict create netlist "wrdata edge.dat $far v(xdut.ngate) v(xdut.pgate)" playback "wrdata edge.dat $far"]
         set netlist [wobbl::proof::netlist_job "proof test netlist" $load "vc2p c2p 0 0" /tmp/header.sp \
             /tmp/netlist.spi "xdut pad sg13g2_IOPadTriOut16mA"]
         foreach sense {rise fall} {
@@ -374,6 +528,7 @@ test proof-decks {the netlist and playback decks of each load place the same lin
                         }
                     }
                     set tran [lsearch -inline -regexp $deck_lines {^\.tran }]
+                    set vector [dict get $vectors $side]
                     if {$vector ni $deck_lines || [llength $tran] != 3
                             || abs([wobbl::deck::seconds [lindex $tran 1]] - 10e-12) > 1e-18
                             || abs([wobbl::deck::seconds [lindex $tran 2]] - [dict get $load window]) > 1e-15} {
@@ -403,7 +558,7 @@ proc ::prooftest::reltol {deck} {
     return [expr {[llength $found] ? [join $found ;] : "none"}]
 }
 
-test proof-reltol {the netlist and playback decks of a window of 60 ns or more run at reltol 1e-4, shorter ones at the default} -body {
+test proof-reltol {the netlist and playback decks of a window of 60 ns or more, and of the 75 ohm line, run at reltol 1e-4, the others at the default} -body {
     set model [prooftest::playback_model]
     set loads [concat [wobbl::proof::loads 1] [wobbl::proof::loads 10]]
     foreach window {59.99e-9 60e-9} {
@@ -424,12 +579,16 @@ shunt_20pf 4e-08: none, none
 series_line_10pf 4e-08: none, none
 shunt_10pf 4e-08: none, none
 line_end_half 4e-08: none, none
+line75_end_1v2 1.5e-08: .options reltol=1e-4, .options reltol=1e-4
+series_2pf 1e-08: none, none
 termination_1v2 1e-08: none, none
 series_line_5pf 1.2e-07: .options reltol=1e-4, .options reltol=1e-4
 shunt_20pf 6e-08: .options reltol=1e-4, .options reltol=1e-4
 series_line_10pf 2e-07: .options reltol=1e-4, .options reltol=1e-4
 shunt_10pf 6e-08: .options reltol=1e-4, .options reltol=1e-4
 line_end_half 4e-08: none, none
+line75_end_1v2 6e-08: .options reltol=1e-4, .options reltol=1e-4
+series_2pf 1.5e-08: none, none
 shunt_59.99e-9 5.999e-08: none, none
 shunt_60e-9 6e-08: .options reltol=1e-4, .options reltol=1e-4}
 
@@ -439,7 +598,7 @@ test proof-decks-unmoved {a 50 ohm netlist deck carries the iteration limits alo
         /tmp/netlist.spi "xdut pad sg13g2_IOPadOut4mA"] deck]
     set plain [wobbl::deck::fill bench_edge {} [dict create TITLE "proof test unmoved" HEADER /tmp/header.sp \
         NETLIST_FILE /tmp/netlist.spi INPUTS "vc2p c2p 0 0" LOAD [dict get $load lines] DUT "xdut pad sg13g2_IOPadOut4mA" \
-        STEP $::wobbl::vt::step STOP 40e-9 VECTORS "v([dict get $load far])"]]
+        STEP $::wobbl::vt::step STOP 40e-9 VECTORS "v([dict get $load far]) v(xdut.ngate) v(xdut.pgate)"]]
     expr {$deck eq $plain}
 } -result 1
 

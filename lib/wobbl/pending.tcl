@@ -7,7 +7,7 @@ namespace eval ::wobbl::pending {
         sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn
     }
     # accuracy is never deferred
-    variable accuracy {iv_error vt_delay_error vt_slew_error ramp_error}
+    variable accuracy {iv_error vt_delay_error vt_slew_error ramp_error stage_delay_error stage_slew_error stage_hold}
 }
 
 # rows of the pending list: KEY and a reason of three words or more

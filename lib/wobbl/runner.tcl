@@ -5,8 +5,9 @@ namespace eval ::wobbl::runner {
     # in the runs of the ring study's review, 267 s at 16 drivers). A job that
     # runs ten times as long is stopped as hung; the decks themselves are
     # bounded by iteration limits and a fixed number of output points.
-    variable longest {op 2 dc 6 ac 2 tran 30 ring 270}
+    variable longest {op 2 dc 6 ac 2 tran 30 ring 270 grid 30}
     variable hashes {}
+    variable loads {}
     variable version ""
     variable active {}
     variable finished 0
@@ -116,12 +117,13 @@ proc ::wobbl::runner::env_value {name} {
 
 # every file that a deck includes or loads, followed down through the libraries
 proc ::wobbl::runner::dependencies {text folder} {
+    variable loads
     set found {}
     set pending [list [list $text $folder]]
     while {[llength $pending]} {
         lassign [lindex $pending 0] body base
         set pending [lrange $pending 1 end]
-        foreach line [split $body \n] {
+        foreach line [loading_lines $body] {
             set words [regexp -all -inline {\S+} $line]
             set head [string tolower [lindex $words 0]]
             if {$head ni {.include .inc .lib osdi}} {
@@ -137,11 +139,20 @@ proc ::wobbl::runner::dependencies {text folder} {
             }
             lappend found $path
             if {$head ne "osdi"} {
-                lappend pending [list [::wobbl::read_text $path] [file dirname $path]]
+                # a library's own loading lines are read once per run call
+                if {![dict exists $loads $path]} {
+                    dict set loads $path [join [loading_lines [::wobbl::read_text $path]] \n]
+                }
+                lappend pending [list [dict get $loads $path] [file dirname $path]]
             }
         }
     }
     return $found
+}
+
+# the lines of a text that can load a file
+proc ::wobbl::runner::loading_lines {text} {
+    return [regexp -all -inline -line -nocase {^\s*(?:\.include|\.inc|\.lib|osdi)\s.*$} $text]
 }
 
 proc ::wobbl::runner::key {deck spiceinit folder} {
@@ -207,6 +218,10 @@ proc ::wobbl::runner::read_dump {path} {
     if {[llength $names] == 0 || [::wobbl::is_number [lindex $names 0]]} {
         return -code error "dump [file tail $path] has no line of vector names"
     }
+    # A line of numbers alone passes one match; any other line is read field
+    # by field for its message.
+    set number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set line_pattern "^\\s*${number_pattern}(?:\\s+${number_pattern})*\\s*\$"
     set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
@@ -215,9 +230,11 @@ proc ::wobbl::runner::read_dump {path} {
         if {[llength $fields] != [llength $names]} {
             return -code error "dump [file tail $path] line $number has [llength $fields] fields, not [llength $names]"
         }
-        foreach field $fields {
-            if {![::wobbl::is_number $field]} {
-                return -code error "dump [file tail $path] line $number has the field '$field'"
+        if {![regexp $line_pattern $line]} {
+            foreach field $fields {
+                if {![::wobbl::is_number $field]} {
+                    return -code error "dump [file tail $path] line $number has the field '$field'"
+                }
             }
         }
         lappend rows $fields
@@ -258,13 +275,15 @@ proc ::wobbl::runner::run {jobs {root ""}} {
     variable finished
     variable longest
     variable hashes
+    variable loads
     if {$root eq ""} {
         set root [::wobbl::build runs]
     }
 
     # File times count whole seconds, so a file rewritten within the second of
-    # the last call keeps its stamp; hash every file afresh once per call.
+    # the last call keeps its stamp; hash and read every file afresh once per call.
     set hashes {}
+    set loads {}
     file mkdir $root
     set spiceinit [::wobbl::read_text [dict get [::wobbl::kit::paths] spiceinit]]
     set total [llength $jobs]

@@ -10,7 +10,7 @@ namespace eval ::wobbl {
     variable corners {}
     variable pads {}
     namespace export define_corner define_pad sweep_iv measure_ccomp measure_vt \
-        write_ibis playback define_ring run_study write_study_report
+        write_ibis playback measure_stage define_ring run_study write_study_report
 }
 
 # report an error of the tool, not of Tcl
@@ -93,7 +93,7 @@ proc ::wobbl::jarray {args} {
     return [json::write array {*}$args]
 }
 
-foreach part {kit deck runner pad iv vt ibis playback proof bounce pending peer study report} {
+foreach part {kit deck runner pad iv grid vt ibis playback proof stage subckt bounce pending peer study report} {
     source [file join $::wobbl::libdir $part.tcl]
 }
 

@@ -1,0 +1,22 @@
+* @TITLE@
+@SUBCKT@
+.param vdd=@VDD@ vddio=@IOVDD@
+vvss vss 0 0
+vvdd vdd 0 {vdd}
+viovss iovss 0 0
+viovdd iovdd 0 {vddio}
+@INPUTS@
+@LOAD@
+@INSTANCE@
+@OPTIONS@
+.options interp
+.options method=gear
+.tran @STEP@ @STOP@
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata edge.dat @VECTORS@
+.endc
+.end

@@ -14,7 +14,7 @@ On a fresh machine each of these two commands does all the set-up it needs
 
 | Command | Does |
 |---|---|
-| `make` | Runs the default flow `flows/sg13g2_io.tcl` and writes `build/ibis/*.ibs` |
+| `make` | Runs the default flow `flows/sg13g2_io.tcl` and writes `build/ibis/*.ibs` and `build/stage/*.sp` |
 | `make test` | Runs the unit tests (`tests/all.tcl`), which end with `N passed, N failed` |
 | `make study` | Runs the ring study `flows/study.tcl` and writes `build/report/study.txt` and its plots |
 
@@ -56,6 +56,24 @@ cell: the split model (listed first, the default), whose clamp tables come from
 the rail currents of the enabled sweeps, and the combined model, which keeps the
 clamp current in its pull tables and has zero clamp tables. The input cell is an
 IBIS Input model with its clamp tables, C_comp, Vinl and Vinh.
+
+## Two-stage driver
+
+The classic IBIS driver misses the edge limit on these pads, because their
+predrivers are weak and the load acts back on the final gates. For
+sg13g2_IOPadTriOut16mA and sg13g2_IOPadOut30mA the default flow therefore also
+runs `measure_stage`, which measures a two-stage behavioural driver whose final
+gates are state nodes: a predriver of switching coefficients and DC tables, and
+an output stage of 2D current and charge tables, each read against its own
+rail. It writes one ngspice subcircuit per corner,
+`build/stage/CELL_CORNER.sp` (ports `c2p pad iovdd iovss vdd vss`, cell in
+lower case), and a report in `build/report/stage/CELL.txt`. Play it with
+`.options method=gear`: under trapezoidal integration its charge elements ring
+once a driver has settled. The edge bench holds it against the netlist on
+eight unseen loads, a rise and a fall 3 ns apart and a 1 us hold, and the
+playback bench on its DC states; both are accuracy gates. The subcircuits are
+not yet written into the IBIS files, and `signoff/pending` lists what the
+driver does not cover yet.
 
 ## Ring study
 
