@@ -333,10 +333,12 @@ The edge proof of the V-t tables
 --------------------------------
 
 The least-squares playback of the V-t tables misses the specification's edge
-limit of 5%. The delay meets it on every load but two (25 ohm with 20 pF and
-100 ohm to 1.2 V, both falling at max on the 30 mA cell). The 20% to 80% time
-misses it at every corner of both cells. The worst of each load over the three
-corners and both edges, in percent:
+limit of 5%. The delay meets it on every load but three on the 30 mA cell (25
+ohm with 20 pF and 100 ohm to 1.2 V, both falling at max, and 22 ohm into
+2 pF). The 20% to 80% time misses it at every corner of both cells. The worst
+of each load over the three corners and both edges, in percent (the last two
+loads from ``signoff run`` on the tree of commit 25e9375, on 2026-12-21, which
+gave the other six the figures below again):
 
 .. list-table::
    :header-rows: 1
@@ -376,12 +378,23 @@ corners and both edges, in percent:
      - 10.24
      - 1.15
      - 10.58
+   * - 75 ohm line of 1 ns ended in 150 ohm to 1.2 V
+     - 4.32
+     - 4.26
+     - 3.08
+     - 8.06
+   * - 22 ohm into 2 pF
+     - 5.40
+     - 23.50
+     - 3.18
+     - 11.66
 
-The last two loads were added after a review of the plan changes found that
-they miss as well, and that no class of loads drawn around the misses would
-be a natural one. The 20% to 80% time of the line ended in 50 ohm to Vcc/2
-misses even twice the limit, the widest bound that the specification allows
-for a class of edges.
+The fifth and sixth loads were added after a review of the plan changes found
+that they miss as well, and that no class of loads drawn around the misses
+would be a natural one; the last two, unlike any fixture at the pad, came with
+the two-stage driver. The 20% to 80% time of the line ended in 50 ohm to
+Vcc/2 and of 22 ohm into 2 pF misses even twice the limit, the widest bound
+that the specification allows for a class of edges.
 
 Two measurements in the unit tests show that the miss is the form of the model
 and not the tables, the row reduction or the playback:
@@ -582,8 +595,10 @@ netlist and the playback of every ``[Model]`` in 5 mV steps in each state and
 compares the pad, IOVDD and IOVSS currents at off-grid points. It repeats the
 two ``[Ramp]`` edges on signoff's netlist. A second bench, ``bench/edges.tcl``,
 drives the netlist and the playback of the candidate V-t tables with the same
-``c2p`` edge into six loads that no fixture uses. Its figures stand in rows that
-gate nothing, because those tables are left out of the written files.
+``c2p`` edge into eight loads that no fixture uses. Its figures for those
+tables stand in rows that gate nothing, because the tables are left out of the
+written files; its figures for the two-stage driver are accuracy gates (Two-stage
+driver, below).
 
 .. list-table::
    :header-rows: 1
@@ -712,3 +727,304 @@ The planted faults fail their rows by far:
 The V-t tables are left out of the written files, so the swapped edges reach
 the file through ``[Ramp]``, which is taken from the same edges. The edge figure
 of the candidate tables, which the plan names for this fault, gates nothing.
+
+Two-stage driver
+----------------
+
+The classic driver cannot meet the edge limit on these pads, because their
+predrivers are weak and the load acts back on the final gates through the
+gate-to-pad capacitance. For sg13g2_IOPadTriOut16mA and sg13g2_IOPadOut30mA
+the flow therefore measures a second driver whose final gates are state nodes
+(``measure_stage``). Its predriver is a classic switching source on each gate,
+its output stage a pair of 2D tables of pad current and charge against the
+gate's and the pad's voltage, each read against its transistor's own rail, and
+its pad carries the clamps and the charge of the off-state sweep. How it is
+measured, and where that departs from the plan, is in
+``doc/plan_changes.rst`` (Two-stage driver). The figures of this section come
+from the default flow and from ``signoff run signoff/wobbl.toml`` on the tree
+of commit 25e9375, run on 2026-12-21, and from ``make test`` on the same tree.
+
+The enable path, the other three output cells and the IBIS file's
+``[External Model]`` are not built yet (``signoff/pending``, ``stage:*``).
+
+Gate feedback
+~~~~~~~~~~~~~
+
+The edge bench records both final gates of the netlist on every unseen load
+and on the 50 ohm fixture to Vcc/2. The tables give, per load and edge, how far
+each gate's crossing of Vcc/2 moves against the fixture's, in ps, as
+typ / min / max; the first row is the fixture's own crossing after the 50%
+point of ``c2p``. Both gates fall on a rising ``c2p`` and rise on a falling
+one. The line ended in 50 ohm to Vcc/2 looks like the fixture to the pad, so
+it moves neither gate.
+
+sg13g2_IOPadOut30mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Rise, ngate
+     - Rise, pgate
+     - Fall, ngate
+     - Fall, pgate
+   * - crossing
+     - 1055 / 1840 / 753
+     - 1350 / 2266 / 998
+     - 850 / 1812 / 500
+     - 1761 / 3050 / 1198
+   * - termination_1v2
+     - +15 / +35 / +1
+     - +6 / +14 / +2
+     - +1 / +3 / +1
+     - +61 / +90 / +38
+   * - series_line_5pf
+     - -1 / +20 / -9
+     - -30 / -31 / -29
+     - -6 / -9 / -4
+     - +213 / +390 / +131
+   * - shunt_20pf
+     - -4 / +17 / -11
+     - -43 / -43 / -44
+     - +7 / +22 / +2
+     - -213 / -229 / -187
+   * - series_line_10pf
+     - -1 / +20 / -9
+     - -29 / -30 / -27
+     - -5 / -8 / -3
+     - +216 / +379 / +135
+   * - shunt_10pf
+     - -4 / +16 / -11
+     - -42 / -41 / -43
+     - -9 / -13 / -7
+     - +219 / +401 / +121
+   * - line_end_half
+     - +0 / -0 / +0
+     - -0 / -0 / -0
+     - -0 / +0 / -0
+     - -0 / -0 / -0
+   * - line75_end_1v2
+     - +10 / +32 / -3
+     - -13 / -8 / -16
+     - -2 / -3 / -1
+     - +98 / +142 / +63
+   * - series_2pf
+     - -2 / +18 / -10
+     - -31 / -28 / -32
+     - -6 / -9 / -4
+     - +275 / +493 / +160
+
+sg13g2_IOPadTriOut16mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Rise, ngate
+     - Rise, pgate
+     - Fall, ngate
+     - Fall, pgate
+   * - crossing
+     - 903 / 1643 / 624
+     - 1095 / 1932 / 775
+     - 820 / 1774 / 463
+     - 1192 / 2285 / 759
+   * - termination_1v2
+     - +16 / +21 / +9
+     - +4 / +7 / +2
+     - +3 / +4 / +1
+     - +22 / +24 / +18
+   * - series_line_5pf
+     - +10 / +25 / +3
+     - -12 / -11 / -12
+     - -4 / -6 / -3
+     - +142 / +219 / +92
+   * - shunt_20pf
+     - +10 / +24 / +2
+     - -15 / -15 / -17
+     - +9 / +23 / +4
+     - -80 / -82 / -77
+   * - series_line_10pf
+     - +10 / +25 / +3
+     - -11 / -11 / -11
+     - -4 / -6 / -3
+     - +145 / +224 / +95
+   * - shunt_10pf
+     - +9 / +24 / +2
+     - -15 / -15 / -16
+     - -6 / -8 / -4
+     - +118 / +197 / +68
+   * - line_end_half
+     - +0 / -0 / -0
+     - -0 / -0 / -0
+     - -0 / +0 / +0
+     - -0 / +0 / -0
+   * - line75_end_1v2
+     - +15 / +23 / +7
+     - -4 / -1 / -5
+     - -1 / -0 / -1
+     - +42 / +45 / +34
+   * - series_2pf
+     - +9 / +23 / +2
+     - -13 / -12 / -14
+     - -5 / -6 / -3
+     - +169 / +270 / +107
+
+The PMOS gate moves most; it is the larger gate on the same weak predriver.
+On a falling edge a light load lets it cross up to 493 ps later
+than the fixture at min, and 20 pF pulls it 229 ps earlier. A switching
+coefficient that depends on time alone cannot follow that; the classic V-t
+tables miss by up to 24% in 20% to 80% time on the same loads.
+
+Measurement
+~~~~~~~~~~~
+
+Every run of ``measure_stage`` reads the merged copy of the kit netlist. Per
+corner it runs ten fixture edges, the predriver's DC sweeps and its output
+capacitance in both input states, a nested DC sweep of each transistor, the
+off-state sweep and an AC grid of each transistor: 21 runs and 33 s to 39 s of
+CPU time per corner and cell (``build/report/stage/CELL.txt``). The analysis
+of the runs takes about 35 s of Tcl per cell. The two predrivers of a cell are
+the same circuit, and so are their tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - sg13g2_IOPadOut30mA typ / min / max
+   * - Predriver peak current between the rails
+     - 1.030 / 0.667 / 1.424 mA
+   * - Predriver output capacitance, driving high and low
+     - 5.39 and 11.54 / 5.76 and 15.01 / 5.13 and 9.05 fF
+   * - Largest coefficient residual, of the predriver peak
+     - 3.0% / 1.9% / 4.3% (0.26 ns to 0.86 ns after the input's edge)
+   * - Output-stage rows, NMOS and PMOS
+     - 48 and 19 / 41 and 18 / 52 and 19 gate rows
+   * - Worst output-stage miss against its bound
+     - 0.127 of 0.179 mA / 0.090 of 0.105 mA / 0.179 of 0.276 mA
+   * - Integrability gap, gate charge
+     - under 0.07% of the swing
+   * - Integrability gap, gate-driven pad charge, NMOS and PMOS
+     - 9.9% and 3.7% / 5.1% and 2.1% / 14.5% and 6.8%
+   * - Subcircuit file
+     - 124,428 / 118,520 / 122,052 bytes
+
+The largest residual of the coefficients lies in the first nanosecond of the
+edge, where the level shifter couples a kick into the gate (it rises above
+IOVDD before it falls), which no non-negative pair of coefficients can give.
+sg13g2_IOPadTriOut16mA gives its own figures in its report; its subcircuits
+take 123,471, 116,166 and 158,554 bytes at typ, min and max. These sizes are
+far over the 50 KB that the file of a cell may take with all its corners, so
+the driver stays under ``build/stage/`` until its rows are chosen by their
+effect on the played edges.
+
+The edge proof
+~~~~~~~~~~~~~~
+
+The edge bench plays the driver on the eight unseen loads of the edge proof,
+on a rise and a fall 3 ns apart into 100 ohm to 1.2 V, and for 1 us after a
+rise and after a fall; the playback bench plays its driven states. The rows
+are accuracy gates with the specification's limits (5%, and 1 mV for the hold).
+The classic candidate's figures of the same run stand beside them; for
+sg13g2_IOPadOut30mA they are the split model's (the combined one is within
+0.001 of it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Column
+     - ``stage_delay_error_pct``
+     - ``stage_slew_error_pct``
+     - ``stage_hold_mv``
+     - ``stage_iv_error_pct``
+     - classic delay (%)
+     - classic 20% to 80% (%)
+   * - sg13g2_IOPadOut30mA
+     - typ
+     - 0.26
+     - 0.76
+     - 0.095
+     - 0.58
+     - 5.67
+     - 21.34
+   * - sg13g2_IOPadOut30mA
+     - min
+     - 1.83
+     - 2.81
+     - 0.103
+     - 0.34
+     - 5.97
+     - 24.22
+   * - sg13g2_IOPadOut30mA
+     - max
+     - 0.20
+     - 1.30
+     - 0.040
+     - 1.01
+     - 7.61
+     - 17.68
+   * - sg13g2_IOPadTriOut16mA
+     - typ
+     - 0.36
+     - 1.75
+     - 0.069
+     - 0.58
+     - 3.07
+     - 10.62
+   * - sg13g2_IOPadTriOut16mA
+     - min
+     - 0.41
+     - 1.01
+     - 0.096
+     - 0.37
+     - 3.18
+     - 11.66
+   * - sg13g2_IOPadTriOut16mA
+     - max
+     - 0.32
+     - 2.65
+     - 0.525
+     - 1.02
+     - 3.77
+     - 10.58
+
+The worst edge of sg13g2_IOPadOut30mA at min is the fall of the pair: 3 ns
+after the rise the predriver has not settled at min, and the fall starts
+from the settled state of the rise (``stage:close_edges``). The hold of
+sg13g2_IOPadTriOut16mA at max leaves the PMOS gate 0.22 mV under IOVDD where
+the netlist's sits 0.30 mV over it.
+
+A second simulation and the rails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit test ``stage-hybrid`` plays the driver's predriver on the kit's own
+output stage at typ into 100 ohm to 1.2 V, and the whole driver beside it. They
+agree within 0.13% in delay and 0.43% in 20% to 80% time. The test holds them
+within 0.75%, which a copy of the driver with the NMOS gate charge doubled
+(19% to 23%), the PMOS gate-driven pad charge doubled (2.6%) or the two gates
+crossed over the transistors (1.4%) exceeds.
+
+Three tests hold the rails at typ on sg13g2_IOPadOut30mA:
+
+* ``stage-rails-offset``: every port and source moved up 1 V together moves
+  each port current by at most 3.7e-12 of its peak (the test allows 1e-6).
+* ``stage-rails-sum``: the six port currents of a rise and a fall sum to at
+  most 92 pA, against a pad current of 27 mA.
+* ``stage-rails-iovss``: with IOVSS held 0.5 V above board ground and VSS on
+  it, the driver's IOVSS current follows the netlist's within 1.1% of its peak
+  (5.3 mA rising, 13.4 mA falling). The test holds it within 5%, the
+  specification's edge limit.
+
+Where the driver does not hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The predriver's tables and coefficients are measured at each corner's own
+supplies. With IOVDD 10% low (3.0 V at typ) the driver of sg13g2_IOPadOut30mA
+misses the netlist by 8.5% in delay and 15.5% in 20% to 80% time
+(``stage-supply-iovdd``, a listed miss), because the netlist's predriver and
+level shifter slow down with IOVDD. A ring whose IOVDD droops by that much
+plays the driver outside what was measured (``stage:supply``). Edges closer
+than 1 ns are not judged: at typ a rise and a fall 2 ns apart are within 0.7%
+and a 1 ns pulse peaks within 5.0% of the swing (``stage-pulse``,
+``stage-runt``).

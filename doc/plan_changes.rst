@@ -166,12 +166,22 @@ fills them as follows.
 Edge proof
 ----------
 
-* The bench runs six unseen loads with both edges on signoff's netlist and on
-  the playback of every ``[Model]``: the plan's four, and a plain 10 pF to
-  IOVSS and a 0.5 ns line ended in 50 ohm to Vcc/2, which a review of these
-  changes found to be as hard. The loads with a capacitor or a line run for
-  40 ns and the resistive one for 10 ns. The netlist's far-end waveform must
-  settle within 1 mV in the last tenth of its window, or the bench fails.
+* The bench runs eight unseen loads with both edges on signoff's netlist and on
+  the playback of every ``[Model]``: the plan's four, a plain 10 pF to IOVSS
+  and a 0.5 ns line ended in 50 ohm to Vcc/2, which a review of these changes
+  found to be as hard, and, with the two-stage driver, a 75 ohm line of 1 ns
+  ended in 150 ohm to 1.2 V and 22 ohm in series into 2 pF, which no fixture
+  resembles at the pad. The loads with a capacitor or a line run for 40 ns,
+  the 75 ohm line for 15 ns, and the resistive load and 22 ohm into 2 pF for
+  10 ns (at the 4 mA cell's scale of 10, 60 ns and 15 ns for the two new
+  loads), each the shortest round window in which every output cell settles
+  at every corner. The 75 ohm line runs at ``reltol=1e-4`` in its short
+  window too: at the default, ngspice stopped with "Timestep too small" on
+  sg13g2_IOPadTriOut16mA at max. The netlist's far-end waveform must settle
+  within 1 mV in the last tenth of its window, or the bench fails. The bench
+  also records both final gates of the netlist and runs the 50 ohm fixture to
+  Vcc/2, and prints each gate's crossing of Vcc/2 per load against the
+  fixture's.
 * The levels are those of the netlist's far-end waveform: its value at the
   start and at the end of the window. The 20%, 50% and 80% levels of that swing
   are used for both decks, so that a wrong DC level in the playback shows as a

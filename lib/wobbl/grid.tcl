@@ -108,26 +108,6 @@ proc ::wobbl::grid::parts {table} {
         [lindex $rows 0 0 0] [lindex $rows 0 0 end]]
 }
 
-# the lower index of the interval that holds x, the end intervals past the ends
-proc ::wobbl::grid::segment {xs x} {
-    set low 0
-    set high [expr {[llength $xs] - 1}]
-    if {$x <= [lindex $xs 0]} {
-        return 0
-    }
-    if {$x >= [lindex $xs end]} {
-        return [expr {$high - 1}]
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $xs $middle] <= $x} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return $low
-}
 
 # hat weights in the gate direction, pwl() rows in the pad direction
 proc ::wobbl::grid::point {parts xg xp} {
@@ -138,7 +118,7 @@ proc ::wobbl::grid::point {parts xg xp} {
     if {!$pad_linear} {
         set xp [expr {min(max($xp, $first), $last)}]
     }
-    set k [segment $gates $xg]
+    set k [::wobbl::iv::segment $gates $xg]
     set g0 [lindex $gates $k]
     set g1 [lindex $gates $k+1]
     set weight [expr {($g1 - $xg) / double($g1 - $g0)}]
@@ -187,7 +167,7 @@ proc ::wobbl::grid::evaluate_grid {table gates pads} {
         if {!$gate_linear} {
             set xg [expr {min(max($xg, [lindex $axis 0]), [lindex $axis end])}]
         }
-        set k [segment $axis $xg]
+        set k [::wobbl::iv::segment $axis $xg]
         set g0 [lindex $axis $k]
         set g1 [lindex $axis $k+1]
         set weight [expr {($g1 - $xg) / double($g1 - $g0)}]

@@ -30,28 +30,34 @@ proc ::wobbl::iv::grid {range} {
     return $points
 }
 
+# the interval of a sorted axis that holds x, or an end interval past either end
+proc ::wobbl::iv::segment {xs x} {
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    if {$x <= [lindex $xs 0]} {
+        return 0
+    }
+    if {$x >= [lindex $xs end]} {
+        return [expr {$high - 1}]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
 # linear interpolation with linear extension of the end segments, as ngspice's pwl()
 proc ::wobbl::iv::interp {xs ys x} {
     set count [llength $xs]
     if {$count < 2 || $count != [llength $ys]} {
         ::wobbl::fail "a table needs two or more rows and one value per row"
     }
-    set low 0
-    set high [expr {$count - 1}]
-    if {$x <= [lindex $xs 0]} {
-        set high 1
-    } elseif {$x >= [lindex $xs end]} {
-        set low [expr {$count - 2}]
-    } else {
-        while {$high - $low > 1} {
-            set middle [expr {($low + $high) / 2}]
-            if {[lindex $xs $middle] <= $x} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
-    }
+    set low [segment $xs $x]
     set x0 [lindex $xs $low]
     set x1 [lindex $xs $low+1]
     set y0 [lindex $ys $low]
