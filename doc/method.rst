@@ -885,7 +885,9 @@ capacitance in both input states, a nested DC sweep of each transistor, the
 off-state sweep and an AC grid of each transistor: 21 runs and 33 s to 39 s of
 CPU time per corner and cell (``build/report/stage/CELL.txt``). The analysis
 of the runs takes about 35 s of Tcl per cell. The two predrivers of a cell are
-the same circuit, and so are their tables.
+the same circuit, and so are their tables. With the driver, ``.ci/run`` on a
+clean clone of commit 25e9375, held to two cores (``taskset -c 0,1``), passed in
+35 min 34 s: unit tests 431 s, characterisation 319 s and signoff 1359 s.
 
 .. list-table::
    :header-rows: 1

@@ -579,9 +579,12 @@ What the plan leaves open
 
 * Every stage measurement reads the merged copy of the kit netlist
   (``build/kit/sg13g2_io_merged.spi``), the same circuit as the kit netlist in
-  fewer instances (Ring study, below). A nested DC sweep of the output stage
-  takes 5 s of CPU time there and 39 s on the kit netlist; the AC grid takes
-  a tenth. The benches hold the driver against signoff's kit netlist.
+  fewer instances (Ring study, below). In runs made while it was built (typ,
+  sg13g2_IOPadOut30mA), a nested DC sweep of the output stage of 39,493 points
+  took 5.4 s of CPU time on the merged copy and 39 s on the kit netlist, and
+  100 points of the AC grid 0.44 s and 3.5 s, with the same values to the
+  printed digits; a probed fixture edge gave the same waveforms to nine
+  digits. The benches hold the driver against signoff's kit netlist.
 * The cell is rebuilt from its own instance lines: the instance that drives
   both ``ngate`` and ``pgate`` is the predriver, the others are the output
   stage. The fixture edges put a 0 V source between each predriver output and

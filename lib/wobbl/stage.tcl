@@ -8,10 +8,9 @@ namespace eval ::wobbl::stage {
     variable step 10e-12
     variable frequency 100e6
 
-    # fine grids of the measurements, volts
-    # No fine grid of the DC tables holds a rail or a gate at its rail, so
-    # that no bend of a table sits where a settled pad or gate rests; a bend
-    # there made ngspice crawl at sub-picosecond steps.
+    # No fine grid of the DC tables, in volts, holds a rail or a gate at its
+    # rail, so that no bend of a table sits where a settled pad or gate rests;
+    # a bend there made ngspice crawl at sub-picosecond steps.
     variable dc_gate_step 0.05
     variable dc_gate_over 0.3
     variable dc_pad_sweep {-4.21 7.81 0.02}
@@ -188,8 +187,6 @@ proc ::wobbl::stage::predriver_sweep {vcc} {
 # each target state, and its output capacitance at Vcc/2
 proc ::wobbl::stage::predriver_jobs {pad parts corner} {
     variable gates
-    variable predriver_margin
-    variable predriver_step
     variable frequency
     set cell [dict get $pad cell]
     set vcc [dict get $corner iovdd]
@@ -440,7 +437,6 @@ proc ::wobbl::stage::peak {values} {
 # the predriver's DC tables and its output capacitance, per gate
 proc ::wobbl::stage::predriver_tables {results corner} {
     variable gates
-    variable predriver_margin
     variable predriver_step
     variable predriver_bound
     set vcc [dict get $corner iovdd]

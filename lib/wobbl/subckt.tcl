@@ -15,7 +15,7 @@ namespace eval ::wobbl::subckt {
     variable band 0.1
     variable ports {c2p pad iovdd iovss vdd vss}
     variable predriver_ports {c2p ngate pgate iovdd iovss vdd vss}
-    # each gate's transistor, the rail it is read from and the sign of its drive
+    # each gate and the rail its transistor is read from
     variable rails {ngate iovss pgate iovdd}
 }
 
@@ -54,7 +54,6 @@ proc ::wobbl::subckt::line {name axis values} {
 # every table that the subcircuit reads, with messages that name it
 proc ::wobbl::subckt::check {tables parts} {
     variable cap
-    set names {}
     foreach gate {ngate pgate} {
         foreach part {pullup pulldown} {
             set found [value $tables gates $gate $part]
