@@ -407,8 +407,7 @@ proc ::wobbl::proof::stage_instance {path} {
     if {$name eq ""} {
         ::wobbl::fail "$path holds no subcircuit with the ports c2p pad iovdd iovss vdd vss"
     }
-    return [dict create path [file normalize $path] name $name text [::wobbl::read_text $path] \
-        instance "xstage c2p pad iovdd iovss vdd vss $name"]
+    return [dict create name $name text [::wobbl::read_text $path] instance "xstage c2p pad iovdd iovss vdd vss $name"]
 }
 
 # the deck of the two-stage driver on one load; the gates are recorded beside the far end

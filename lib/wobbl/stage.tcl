@@ -319,7 +319,8 @@ proc ::wobbl::stage::ac_job {pad parts corner gate} {
             NETLIST [netlist_line] INPUTS "vpad pad 0 dc 0 ac 0" DUT $dut POINTS [join $lines \n]]]]
 }
 
-# the named columns of a dump, every field already checked by the run pool
+# the named columns of a DC dump, every field already checked by the run pool;
+# a transient dump is read by bounce::columns, which also checks its time
 proc ::wobbl::stage::columns {result dump names} {
     set place [expr {[dict exists $result dir] ? [dict get $result dir] : "a run"}]
     if {![dict exists $result dumps $dump]} {
@@ -977,9 +978,10 @@ proc ::wobbl::measure_stage {cell} {
         if {[catch {
             set predriver [stage::predriver_tables $here $corner]
             set edges [dict create]
+            set vectors {v(pad) v(ngate) v(pgate) i(vprobe_ngate) i(vprobe_pgate)}
             foreach {sense result} [dict get $edge_runs $name] {
-                dict lappend edges $sense [stage::columns $result edge.dat \
-                    {time v(pad) v(ngate) v(pgate) i(vprobe_ngate) i(vprobe_pgate)}]
+                set waveforms [bounce::columns $result edge.dat $vectors]
+                dict lappend edges $sense [lmap vector [concat time $vectors] {dict get $waveforms $vector}]
             }
             set coefficients [stage::coefficients $predriver $edges [dict get $corner iovdd]]
             set currents [stage::current_tables $here $corner]
